@@ -1,0 +1,44 @@
+# =============================================================================
+# Makefile -- build, simulate and sign off the Hilweigh macro
+# =============================================================================
+
+PYTHON  ?= python3
+BUILD   := build
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS  := $(wildcard signoff/*.limits.toml)
+RTL     := rtl/hilweigh_sequencer.sv
+VVP     := $(BUILD)/rtl/sequencer.vvp
+
+.PHONY: all rtl test check sim clean
+
+all: rtl
+
+# -----------------------------------------------------------------------------
+# Sequencer for the transistor runs
+# -----------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): $(RTL) benches/sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: rtl test
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# Converts the default sine at typical on transistors and prints its figures.
+sim: rtl
+	signoff sim signoff/hilweigh.toml sine_tt --corner tt
+
+clean:
+	rm -rf $(BUILD)

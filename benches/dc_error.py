@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+# =============================================================================
+# dc_error.py -- eight DC points on transistors and on the model
+# =============================================================================
+
+import argparse
+import concurrent.futures
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hilweigh import converter, dacsteps, ngspice, sar, trim
+
+POINTS      = -0.8752 + 0.25 * np.arange(8)      # V differential
+CONVERSIONS = 2
+TRIM_VDD    = 1.8
+TRIM_TEMP   = 27
+
+
+def transistor_point(condition, timing, number, vin):
+    folder = condition.folder / f"point{number}"
+    converter.link_sequencer(folder)
+    body = converter.deck_body(converter.differential(vin), CONVERSIONS, timing, condition.vddd, condition.vdd)
+    ngspice.run(folder, f"DC point {number} at {vin:+.4f} V", body, condition)
+    return converter.read_conversions(folder, CONVERSIONS)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clock", type=float, default=28e6, help="master clock (Hz)")
+    args = parser.parse_args()
+    condition = ngspice.Condition.from_environment()
+    timing = converter.Timing(1 / args.clock)
+
+    # block runs and transistor points side by side
+    with concurrent.futures.ThreadPoolExecutor(converter.workers()) as pool:
+        trim_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_trim", TRIM_VDD, TRIM_TEMP)
+        corner_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_corner")
+        points = [pool.submit(transistor_point, condition, timing, number, vin) for number, vin in enumerate(POINTS)]
+    trim_steps, corner_steps = trim_steps.result(), corner_steps.result()
+    points = [point.result() for point in points]
+
+    # fit at the trim condition, held at the corner
+    fitted = trim.fit(sar.convert(trim.Ramp().inputs(), trim_steps))
+    decisions = np.array([found[0][-1] for found in points])
+    resolved = np.array([found[1][-1] for found in points])
+    first = trim.accumulate(np.array([found[0][0] for found in points]), fitted, np.array([found[1][0] for found in points]))
+    transistors = trim.accumulate(decisions, fitted, resolved)
+    model = trim.accumulate(sar.convert(POINTS, corner_steps), fitted)
+    ideal = sar.ideal_code(POINTS)
+
+    for number, vin in enumerate(POINTS):
+        print(f"* point {number}: {vin:+.4f} V ideal {ideal[number]:.2f} transistors {transistors[number]} "
+              f"(first conversion {first[number]}) model {model[number]}")
+    print(f"dc_error_lsb = {np.abs(transistors - ideal).max():.3f}")
+    print(f"model_difference_lsb = {np.abs(model - transistors).max():.3f}")
+    print(f"first_conversion_error_lsb = {np.abs(first - ideal).max():.3f}")
+    print(f"unresolved = {int(np.sum(resolved == 0))}")
+    print(f"trim_offset_lsb = {fitted.offset:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, trim.TrimError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

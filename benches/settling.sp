@@ -1,0 +1,103 @@
+Hilweigh DAC settling of the largest and a mid-array step
+* =============================================================================
+* settling.sp -- DAC settling of the C11 and C7 steps
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Supplies and references
+* -----------------------------------------------------------------------------
+
+Vdda      vdda        0          {vdd}
+Vddd      vddd        0          {vddd}
+Vrefp     vrefp_src   0          1.5
+Vcm       vcm_src     0          0.9
+Vrefn     vrefn_src   0          0.3
+Rrefp     vrefp_src   vrefp      10
+Rcm       vcm_src     vcm        10
+Rrefn     vrefn_src   vrefn      10
+
+* -----------------------------------------------------------------------------
+* Input at vcm and the sampling switches
+* -----------------------------------------------------------------------------
+
+Vin       in_src      0          0.9
+Rinp      in_src      inp        50
+Rinn      in_src      inn        50
+Xsnp      inp   track    topp  0     sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xspp      inp   track_n  topp  vdda  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsnn      inn   track    topn  0     sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xspn      inn   track_n  topn  vdda  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* -----------------------------------------------------------------------------
+* Controls
+* -----------------------------------------------------------------------------
+
+* track and rst end at 20 ns and 22 ns, C11 moves up at 26 ns, C7 down at 66 ns
+Vtrack    track_src   0  PWL(0 {vddd} 20n {vddd} 20.2n 0)
+Vtrack_n  track_n_src 0  PWL(0 0 20n 0 20.2n {vddd})
+Vrst      rst_src     0  PWL(0 {vddd} 22n {vddd} 22.2n 0)
+Vdp11     dp11_src    0  PWL(0 0 26n 0 26.2n {vddd})
+Vdn7      dn7_src     0  PWL(0 0 66n 0 66.2n {vddd})
+Vlow      low_src     0  0
+
+Rtrack    track_src   track_in   50
+Rtrack_n  track_n_src track_n_in 50
+Rrst      rst_src     rst_in     50
+Rdp11     dp11_src    dp11_in    50
+Rdn7      dn7_src     dn7_in     50
+Rlow      low_src     low_in     50
+
+Xbtrack   track_in    0 0 vddd vddd track    sky130_fd_sc_hd__buf_2
+Xbtrack_n track_n_in  0 0 vddd vddd track_n  sky130_fd_sc_hd__buf_2
+Xbrst     rst_in      0 0 vddd vddd rst      sky130_fd_sc_hd__buf_2
+Xbdp11    dp11_in     0 0 vddd vddd dp11     sky130_fd_sc_hd__buf_2
+Xbdn7     dn7_in      0 0 vddd vddd dn7      sky130_fd_sc_hd__buf_2
+Xbdp10    low_in      0 0 vddd vddd dp10     sky130_fd_sc_hd__buf_2
+Xbdp9     low_in      0 0 vddd vddd dp9      sky130_fd_sc_hd__buf_2
+Xbdp8     low_in      0 0 vddd vddd dp8      sky130_fd_sc_hd__buf_2
+Xbdp7     low_in      0 0 vddd vddd dp7      sky130_fd_sc_hd__buf_2
+Xbdp6     low_in      0 0 vddd vddd dp6      sky130_fd_sc_hd__buf_2
+Xbdp5     low_in      0 0 vddd vddd dp5      sky130_fd_sc_hd__buf_2
+Xbdp4     low_in      0 0 vddd vddd dp4      sky130_fd_sc_hd__buf_2
+Xbdp3     low_in      0 0 vddd vddd dp3      sky130_fd_sc_hd__buf_2
+Xbdp2     low_in      0 0 vddd vddd dp2      sky130_fd_sc_hd__buf_2
+Xbdp1     low_in      0 0 vddd vddd dp1      sky130_fd_sc_hd__buf_2
+Xbdn11    low_in      0 0 vddd vddd dn11     sky130_fd_sc_hd__buf_2
+Xbdn10    low_in      0 0 vddd vddd dn10     sky130_fd_sc_hd__buf_2
+Xbdn9     low_in      0 0 vddd vddd dn9      sky130_fd_sc_hd__buf_2
+Xbdn8     low_in      0 0 vddd vddd dn8      sky130_fd_sc_hd__buf_2
+Xbdn6     low_in      0 0 vddd vddd dn6      sky130_fd_sc_hd__buf_2
+Xbdn5     low_in      0 0 vddd vddd dn5      sky130_fd_sc_hd__buf_2
+Xbdn4     low_in      0 0 vddd vddd dn4      sky130_fd_sc_hd__buf_2
+Xbdn3     low_in      0 0 vddd vddd dn3      sky130_fd_sc_hd__buf_2
+Xbdn2     low_in      0 0 vddd vddd dn2      sky130_fd_sc_hd__buf_2
+Xbdn1     low_in      0 0 vddd vddd dn1      sky130_fd_sc_hd__buf_2
+Xbclk     low_in      0 0 vddd vddd clk      sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* DAC and its comparator load
+* -----------------------------------------------------------------------------
+
+Xdac topp topn dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
++    dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 rst vrefp vcm vrefn vdda 0
++    hilweigh_cdac
+
+* clk held low keeps the comparator in reset
+Xcmp topp topn clk outp outn q qb valid vdda 0 hilweigh_comparator
+
+* -----------------------------------------------------------------------------
+* Analysis
+* -----------------------------------------------------------------------------
+
+.tran 10p 100n 0 20p
+
+.control
+save v(topp) v(topn) v(dp11) v(dn7)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata settling.dat v(topp) v(topn) v(dp11) v(dn7)
+.endc
+
+.end

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# =============================================================================
+# sine_tt.py -- 64-sample sine converted on transistors after trim
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hilweigh import converter, dacsteps, ngspice, power, sar, spectrum, trim
+
+SAMPLES    = 64
+SEGMENTS   = 8
+CYCLES     = 31                                  # sine periods in the record
+AMPLITUDE  = 10 ** (-1 / 20)                     # V peak differential, -1 dBFS
+FREQUENCY  = CYCLES / SAMPLES * 28e6 / converter.CYCLES
+
+
+def main():
+    condition = ngspice.Condition.from_environment()
+    timing = converter.Timing()
+    per_segment = SAMPLES // SEGMENTS
+
+    # weights from the model at the trim condition
+    steps = dacsteps.measure(condition, condition.folder / "dac_steps_trim", vdd=1.8, temp=27)
+    fitted = trim.fit(sar.convert(trim.Ramp().inputs(), steps))
+
+    # segments from reset, side by side
+    jobs = []
+    for segment in range(SEGMENTS):
+        folder = condition.folder / f"segment{segment}"
+        converter.link_sequencer(folder)
+        inputs = converter.sine(AMPLITUDE, FREQUENCY, segment * per_segment * timing.conversion)
+        extra = ".control\nrun\nwrdata currents.txt i(vdda) i(vrefp) i(vcm) i(vrefn)\n.endc" if segment == 0 else ""
+        body = converter.deck_body(inputs, per_segment, timing, condition.vddd, condition.vdd,
+                                   save=["i(vdda)", "i(vrefp)", "i(vcm)", "i(vrefn)"] if segment == 0 else (), extra=extra)
+        jobs.append((folder, f"sine segment {segment}", body, condition))
+    ngspice.run_all(jobs, converter.workers())
+
+    decisions, resolved = [], []
+    for segment in range(SEGMENTS):
+        found = converter.read_conversions(condition.folder / f"segment{segment}", per_segment)
+        decisions.append(found[0])
+        resolved.append(found[1])
+    decisions, resolved = np.concatenate(decisions), np.concatenate(resolved)
+    codes = trim.accumulate(decisions, fitted, resolved)
+    np.savetxt(condition.folder / "codes.txt", codes, fmt="%d")
+
+    # analog power over the conversions after the first
+    table = np.loadtxt(condition.folder / "segment0" / "currents.txt")
+    if table.ndim != 2 or table.shape[1] != 8:
+        raise ngspice.SimulationError("currents.txt does not hold four currents")
+    sources = {"vdda": (condition.vdd, table[:, 1]), "vrefp": (1.5, table[:, 3]),
+               "vcm": (converter.VCM, table[:, 5]), "vrefn": (0.3, table[:, 7])}
+    drawn = power.average_power(table[:, 0], sources, timing.sample(1), timing.sample(per_segment - 1))
+
+    print(f"sndr_db = {spectrum.sndr_db(codes, CYCLES):.3f}")
+    print(f"analog_power_uw = {drawn * 1e6:.3f}")
+    print(f"unresolved = {int(np.sum(resolved == 0))}")
+    print(f"code_min = {codes.min()}")
+    print(f"code_max = {codes.max()}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

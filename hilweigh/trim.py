@@ -1,0 +1,136 @@
+# =============================================================================
+# trim.py -- least-squares weight fit and trim-word format
+# =============================================================================
+
+import dataclasses
+
+import numpy as np
+
+from . import sar
+
+FRACTION_BITS = 4
+WORD_BITS     = 14
+WEIGHT_MAX    = 1024.0           # LSB, unsigned 10.4 format holds below this
+RESIDUE_MAX   = 4.0              # LSB, largest fit residue of a capture that follows its ramp
+OFFSET_RANGE  = 512.0            # LSB, two's complement 10.4 format
+
+
+class TrimError(ValueError):
+    """A capture or a fit that the tester must not load into the trim pins."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Ramp:
+    """The tester's ramp program: count conversions from start, step apart (V)."""
+
+    start: float = -1.05
+    step:  float = sar.LSB / 16
+    count: int   = 17203
+
+    def inputs(self):
+        return self.start + self.step * np.arange(self.count)
+
+
+@dataclasses.dataclass(frozen=True)
+class Trim:
+    """Weights of decisions 0 ... 11 and the offset, in LSB."""
+
+    weights: tuple
+    offset:  float
+
+    def words(self):
+        """The 14-bit pin words: weight_0 ... weight_11, then offset."""
+        scale = 1 << FRACTION_BITS
+        words = [int(round(weight * scale)) for weight in self.weights]
+        words.append(int(round(self.offset * scale)) & ((1 << WORD_BITS) - 1))
+        return words
+
+
+# -----------------------------------------------------------------------------
+# Fit
+# -----------------------------------------------------------------------------
+
+def check_capture(decisions, ramp):
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 2 or decisions.shape[1] != sar.DECISIONS:
+        raise TrimError(f"capture must hold {sar.DECISIONS} decisions a conversion, not shape {decisions.shape}")
+    if decisions.shape[0] != ramp.count:
+        raise TrimError(f"capture holds {decisions.shape[0]} conversions, the ramp program {ramp.count}")
+    if not np.isin(decisions, (0, 1)).all():
+        raise TrimError("capture holds values other than 0 and 1")
+
+    # The sign decision must sit low over the first quarter and high over the last.
+    quarter = ramp.count // 4
+    first = decisions[:quarter, -1].mean()
+    last = decisions[-quarter:, -1].mean()
+    if first > 0.99 and last < 0.01:
+        raise TrimError("capture is a reversed ramp: the first decision falls from 1 to 0")
+    if first > 0.01 or last < 0.99:
+        raise TrimError(f"capture does not span both ends of full scale (first decision high in "
+                        f"{first:.0%} of the first quarter and {last:.0%} of the last)")
+
+    stuck = [j for j in range(sar.DECISIONS) if decisions[:, j].min() == decisions[:, j].max()]
+    if stuck:
+        raise TrimError(f"decision {', '.join(map(str, stuck))} never toggles")
+
+
+def fit(decisions, ramp=Ramp()):
+    """Least-squares weights and offset of a ramp capture, rounded to the pin format."""
+    return rounded(fit_exact(decisions, ramp))
+
+
+def fit_exact(decisions, ramp=Ramp()):
+    """Least-squares weights and offset of a ramp capture, before rounding."""
+    check_capture(decisions, ramp)
+    matrix = np.column_stack([np.asarray(decisions, dtype=float), np.ones(ramp.count)])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise TrimError("capture gives a rank-deficient system")
+    target = sar.ideal_code(ramp.inputs())
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+
+    # A stretch that is missing or repeated shifts every later input, which the
+    # offset alone can't absorb, so the residue shows it.
+    residue = np.abs(matrix @ solution - target)
+    if residue.max() > RESIDUE_MAX:
+        worst = int(residue.argmax())
+        raise TrimError(f"capture does not follow the ramp: {residue.max():.1f} LSB off at conversion {worst}")
+    return Trim(tuple(solution[:-1]), float(solution[-1]))
+
+
+def rounded(trim):
+    """The trim rounded to 4 fractional bits, refused where a word can't hold it."""
+    scale = 1 << FRACTION_BITS
+    weights = np.round(np.asarray(trim.weights) * scale) / scale
+    offset = round(trim.offset * scale) / scale
+    wrong = [j for j, weight in enumerate(weights) if not 0 <= weight < WEIGHT_MAX]
+    if wrong:
+        raise TrimError(f"weight {', '.join(f'{j} ({weights[j]:.2f} LSB)' for j in wrong)} outside 0 to {WEIGHT_MAX:g} LSB")
+    if not -OFFSET_RANGE <= offset < OFFSET_RANGE:
+        raise TrimError(f"offset {offset:.2f} LSB outside -{OFFSET_RANGE:g} to +{OFFSET_RANGE:g} LSB")
+    return Trim(tuple(weights), offset)
+
+
+# -----------------------------------------------------------------------------
+# Accumulator
+# -----------------------------------------------------------------------------
+
+def accumulate(decisions, trim, resolved=None):
+    """Output codes as the sequencer forms them: rounded, saturated to 0 ... 1023.
+
+    An unresolved comparison left its capacitor at vcm, so it adds half its weight.
+    """
+    decisions = np.asarray(decisions, dtype=float)
+    if resolved is None:
+        resolved = np.ones_like(decisions)
+    share = np.where(np.asarray(resolved) == 1, decisions, 0.5)
+    value = trim.offset + share @ np.asarray(trim.weights)
+    return np.clip(np.floor(value + 0.5), 0, sar.CODES - 1).astype(int)
+
+
+def exact(decisions, trim, resolved=None):
+    """The accumulated value before rounding and saturation (LSB)."""
+    decisions = np.asarray(decisions, dtype=float)
+    if resolved is None:
+        resolved = np.ones_like(decisions)
+    share = np.where(np.asarray(resolved) == 1, decisions, 0.5)
+    return trim.offset + share @ np.asarray(trim.weights)
