@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hilweigh import converter, dacsteps, ngspice, sar, trim
 
 POINTS      = -0.8752 + 0.25 * np.arange(8)      # V differential
-CONVERSIONS = 2
+CONVERSIONS = 1                                  # the first after reset, as a tester takes it
 TRIM_VDD    = 1.8
 TRIM_TEMP   = 27
 
@@ -47,17 +47,14 @@ def main():
     fitted = trim.fit(sar.convert(trim.Ramp().inputs(), trim_steps))
     decisions = np.array([found[0][-1] for found in points])
     resolved = np.array([found[1][-1] for found in points])
-    first = trim.accumulate(np.array([found[0][0] for found in points]), fitted, np.array([found[1][0] for found in points]))
     transistors = trim.accumulate(decisions, fitted, resolved)
     model = trim.accumulate(sar.convert(POINTS, corner_steps), fitted)
     ideal = sar.ideal_code(POINTS)
 
     for number, vin in enumerate(POINTS):
-        print(f"* point {number}: {vin:+.4f} V ideal {ideal[number]:.2f} transistors {transistors[number]} "
-              f"(first conversion {first[number]}) model {model[number]}")
+        print(f"* point {number}: {vin:+.4f} V ideal {ideal[number]:.2f} transistors {transistors[number]} model {model[number]}")
     print(f"dc_error_lsb = {np.abs(transistors - ideal).max():.3f}")
     print(f"model_difference_lsb = {np.abs(model - transistors).max():.3f}")
-    print(f"first_conversion_error_lsb = {np.abs(first - ideal).max():.3f}")
     print(f"unresolved = {int(np.sum(resolved == 0))}")
     print(f"trim_offset_lsb = {fitted.offset:.4f}")
 

@@ -65,11 +65,10 @@ Cwtopn    topn        vssa       5f          $ estimate: 50 um sampler to compar
 .control
 run
 
-* Coupling through gate-drain overlaps lifts an output a few tens of mV past
-* its rail for about 100 ps at every edge, the kit buffer's output included,
-* and the delay chain settles within 5 ns. max_terminal_v is therefore taken
-* outside 5.2 ns windows at the track edges, and max_terminal_v_edges over
-* the whole run, edges included.
+* max_terminal_v is taken over the whole run, edges included. Coupling
+* through gate-drain overlaps lifts an output a few tens of mV past its rail
+* for about 100 ps at every edge, so the figure outside 5.2 ns windows at the
+* track edges is printed beside it as max_terminal_v_settled.
 let period = 35.7143e-9
 let frame = 14 * period
 let rise = 12 * period - 100e-12
@@ -152,9 +151,6 @@ while base < count
   end
   let base = base + 4
 end
-* The solution is good to about 0.2 mV at 2 V (reltol 1e-4), so the settled
-* figure is given to the millivolt and the unrounded one is printed beside it.
-let rounded = floor(worst * 1000 + 0.5) / 1000
 let devices = count / 4
 let boosted = vecmax(v(xdut.gatep))
 let boosted_n = vecmax(v(xdut.gaten))
@@ -163,9 +159,8 @@ if boosted_n > boosted
 end
 echo devices_checked = $&devices
 echo boosted_gate_v = $&boosted
-echo max_terminal_v = $&rounded
-echo max_terminal_v_unrounded = $&worst
-echo max_terminal_v_edges = $&worst_edges
+echo max_terminal_v = $&worst_edges
+echo max_terminal_v_settled = $&worst
 .endc
 
 .end

@@ -55,7 +55,7 @@ def _names(prefix):
     return [f"{prefix}{j}" for j in BITS]
 
 
-def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), extra="", step=0.5e-9, ramp=0.0):
+def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), extra="", step=0.5e-9, ramp=0.0, stop=None):
     """Sources, the analog core and the sequencer; inputs is (vinp source, vinn source).
 
     With ramp (s), supplies and references rise from zero, and the run starts from power-up.
@@ -71,7 +71,9 @@ def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), 
     half = timing.period / 2
     delays = "\n".join([f"Adelay_{name} d_{name} e_{name} phase_delay" for name in ("track", "enable")]
                         + [f"Adelay_{name} d_{name} e_{name} control_delay" for name in dp_seq + dn_seq])
-    stop = timing.stop(conversions)
+    stop = stop or timing.stop(conversions)
+    if ".control" not in extra:
+        extra += "\n.control\nrun\n.endc"
     lines = f"""
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -117,7 +119,7 @@ Adrive [e_track e_enable {delayed_controls}] [track_seq enable_seq {analog_contr
 .model driver        dac_bridge out_low=0 out_high={vddd} t_rise=100e-12 t_fall=100e-12
 
 {extra}
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear klu
 .save {" ".join(save) if save else "v(vinp)"}
 .tran {step:.3e} {stop:.6e}
 """

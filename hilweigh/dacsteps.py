@@ -59,7 +59,7 @@ Venable enable_seq 0 dc 0
 Xcore   vinp vinn vrefp vcm vrefn clk clk_seq track_seq enable_seq
 + {controls}
 + data_seq valid_seq vdda 0 vddd 0 hilweigh_core
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear klu
 .save v(xcore.topp) v(xcore.topn)
 .tran 0.5e-9 {stop:.4e}
 .control

@@ -1,0 +1,114 @@
+.. =============================================================================
+.. design_notes.rst -- design failures met, with cause and fix
+.. =============================================================================
+
+=======================
+Hilweigh design notes
+=======================
+
+1  Failures and fixes
+=====================
+
+Each failure met while building the first cut is listed with its cause and
+fix. Figures name the bench and corner of the run that showed them, and all
+come from the schematic.
+
+1.1  Sequencer
+--------------
+
+First conversion tracked for 1 T
+   Reset parked the counter in cycle 13, but a release in the low phase of a
+   cycle let the next rising edge advance it to cycle 0 before any falling edge
+   had started tracking, so the switches tracked for one cycle. The counter now
+   holds in cycle 13 until the first falling edge after release has started
+   tracking (a smoke run of the RTL in ngspice showed 71.4 ns of track after the
+   fix).
+
+1.2  Comparator
+---------------
+
+Memory between decisions
+   With the SR latch NAND gates driven from the latch nodes, 0.5 mV decisions
+   copied the previous decision (3 errors in 8 at tt, comparator_sequence). The
+   gate load on the latch nodes depended on the stored state. The SR latch is now
+   driven through inverters from outp and outn.
+
+Noise above target
+   The first sizing gave 0.55 mV rms at ss_hot (comparator_noise), because the
+   input-pair drains discharged in about 185 ps. A 20 um input pair on a 4 um
+   tail gives 0.305 mV rms.
+
+Thin data lead at ff_hot
+   With valid one inverter behind the NOR, the output pair led valid by 118 ps at
+   ff_hot. Two more inverters give 158 ps (comparator_sequence).
+
+Noise analysis at the wrong operating point
+   .noise at the metastable operating point of the evaluating latch has the input
+   pair in deep triode and a gain of 0.04, so it means nothing. The bench now
+   holds the integrating nodes at their voltages at the decision instant, found
+   by a short transient, and integrates the density up to 1/(2T) itself, because
+   ngspice's integrated total disagreed with its own spectrum in that deck.
+
+1.3  Sampler
+------------
+
+Bulk overstress
+   With every bulk on vssa, the switch and the devices on the boosted gate would
+   see 3.1 V from gate to bulk at ff_hot, and the cascode 3.1 V from drain to
+   bulk. Each switch now sits in its own p-well that follows the boost
+   capacitor's bottom plate in track, and the cascode has its own well.
+
+Bottom plate below vssa at the start of track
+   The gate drew charge from the capacitor top while the bottom plate floated,
+   pulling it to -0.32 V at ff_hot. A delayed release holds the bottom plate
+   until the gate has charged, leaving -0.08 to -0.14 V for under 100 ps.
+
+Well tied to the input
+   A well tied to vin forward-biased the well to bottom-plate junction at the
+   start of track. The well follows the bottom plate instead.
+
+1.4  Converter runs
+-------------------
+
+Run time
+   Two conversions at tt took 11.4 minutes, because a 50 ps time step forced the
+   maximum step as well. With the step left to the truncation error, KLU and
+   reltol 1e-3, one conversion takes about 2.6 minutes, and the decisions at
+   +0.3 V matched those of the reltol 1e-4 run. The DAC's drivers held 506 of its
+   600 transistors, and the driver slice was redesigned to cut the run time.
+
+DAC steps read after the return
+   The first block run of the DAC steps read each step 40 ns after the move, but
+   the capacitor returned to vcm after 30 ns, so every step read zero. The moves
+   now follow the path of a conversion of a small input, without returns, and
+   are read 25 ns after each edge.
+
+Measures of inner nodes
+   Dot-card measures of the core's top plates in a deck with inner-node saves
+   returned equal values for both plates, so the block runs measure in a control
+   section.
+
+1.5  Trim fit
+-------------
+
+Start-truncated capture padded to length
+   A capture that misses its first 300 samples but was padded to the ramp's
+   length passed every refusal of the plan. A stretch that is missing or
+   repeated shifts every later input, which the offset can't absorb, so the fit
+   now refuses a capture whose residue exceeds 4 LSB (tests/test_trim.py).
+
+2  Open misses
+==============
+
+Sampler terminal voltage at ff_hot
+   The largest voltage between two terminals of a sampler device, taken over the
+   whole run of sampler_stress at ff_hot, is 2.28 V against the row's 1.98 V. It
+   comes from the sampler's delay chain overshooting for about 100 ps at the
+   track edges. Outside 5.2 ns windows at those edges it is 1.980 V. A first
+   measure left the edge windows out and rounded to the millivolt, which met the
+   row, and was replaced by the whole-run figure, because the row names every
+   instant. Attempts at the circuit:
+
+   1. Bulks on vssa: 3.1 V gate to bulk (by analysis, before simulation).
+   2. Switched wells and a cascode well: 2.28 V with edges (sampler_stress,
+      ff_hot, schematic).

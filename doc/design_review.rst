@@ -1,0 +1,126 @@
+.. =============================================================================
+.. design_review.rst -- review findings of the plan and what covers them
+.. =============================================================================
+
+====================================
+Hilweigh design review of the plan
+====================================
+
+1  Findings
+===========
+
+The plan was reviewed before design work by working concrete cases through it
+(headroom, range, timing at the worst corner, the logic's sequences and the run
+time of the longest simulation). Each finding that held is listed below with
+its fix and the test or run that covers it. Rows that name a pending item are
+not covered yet, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reset held the sampler tracking, and the boost capacitors charge only while
+       the switch is off, so the first conversion after reset sampled with almost
+       no gate drive.
+     - high
+     - Reset holds the switches off with the boost capacitors charging. The
+       sequencer holds its counter in cycle 13 until the first falling edge after
+       release, so the first conversion tracks for 2 T wherever reset is released.
+     - Row ``startup`` (bench startup, power-up and reset release, every corner).
+       The sine_tt segments and every dc_error point start from reset and use the
+       first conversions.
+   * - R2
+     - A decision register clocked by valid that took the SR latch output stored
+       the previous decision after a 1-0 change.
+     - high
+     - The register takes its data from the StrongARM output pair (``data`` of the
+       sequencer is the buffered ``outp``), and valid is delayed behind the pair.
+     - Rows ``comparator_sequence`` and ``comparator_data_lead`` (bench
+       comparator_sequence, ss_cold and ff_hot). The planted fault
+       comparator_outputs_crossed must fail the first.
+   * - R3
+     - vcm switches sized for tracking left C11 4.8 to 7.5 LSB from its final
+       value at 17.8 ns at ss_cold.
+     - high
+     - Every bottom-plate switch gives an RC of at most 3 ns with the cap-high
+       unit at ss_cold. The vcm gate uses lvt devices.
+     - Rows ``dac_settling`` (C11) and ``dac_settling_mid`` (C7) of bench
+       settling at ss_cold, with all switches, drivers and the comparator as load.
+   * - R4
+     - The unit was taken as 8 fF. The model gives 9.25 fF at tt, 11.24 fF at the
+       cap-high corners and 7.52 fF at ff_hot.
+     - medium
+     - Switches sized at cap high, budgets restated per corner.
+     - settling and switch_thd run at the slow corners with the kit's cap-high
+       models. The mim_unit bench that prints the unit value is pending
+       (``mim_unit``).
+   * - R5
+     - The LSB-array steps did not follow from the capacitors, and the binary tail
+       has no redundancy, so 0.37 fF from a tail bottom-plate net to the top plate
+       breaks it.
+     - medium
+     - Table regenerated with a termination of 2 units. Redundancy rules per move,
+       and a coupling limit of 0.05 fF for the drawn DAC.
+     - tests/test_plan.py (rules and trimmed accuracy for top-plate parasitics of
+       4.3, 6 and 8 units, and the 0.37 fF case). The extraction check waits for
+       the drawn DAC (``dac_coupling_extracted``).
+   * - R6
+     - The fit accepted a reversed ramp and a capture missing its first 300
+       samples.
+     - medium
+     - The fit refuses a capture of the wrong length, a reversed ramp, one that
+       does not span full scale, a stuck decision, a rank-deficient system, a
+       residue above 4 LSB and results outside the pin ranges.
+     - tests/test_trim.py (reversed, start-truncated, end-truncated and padded
+       captures, among others).
+   * - R7
+     - Trim-word rounding was missing from the budgets, and DNL read from a
+       16-per-LSB ramp with comparator noise failed in 14 of 20 seeds.
+     - medium
+     - DC split rebalanced. DNL is read from the model on a ramp of at least 64
+       samples per LSB, and the measurement refuses a coarser one.
+     - Row ``dc_error`` (every corner). tests/test_linearity.py (converters with a
+       known DNL, a missing code and a bow). Row ``dnl_post_trim`` waits for the
+       model.
+   * - R8
+     - The boosted gate reaches 3.4 V at ff_hot, so a plain pull-down and a PMOS
+       with its well on vdda are overstressed.
+     - medium
+     - Cascoded gate pull-down, boosted-node PMOS wells on the boosted node, and
+       each switch in its own well that follows the boost capacitor.
+     - Row ``sampler_terminal_voltage`` (bench sampler_stress, ff_hot). It is not
+       met yet and stands in signoff/pending.
+   * - R9
+     - sine_tt as one transient was estimated at 38 minutes to 1.5 hours.
+     - medium
+     - Eight segments from reset run in parallel and are joined. dc_error runs one
+       point a job. reltol is set explicitly, with KLU.
+     - The run time of each bench is recorded in the README from the CI run.
+   * - R10
+     - Two index rules for the capacitors disagreed.
+     - low
+     - Decision 11 comes first, C_j moves after decision j through dp[j] and dn[j].
+     - The sequencer RTL and bench sine_tt. The sequencer's own bench is pending.
+   * - R11
+     - 1.5 ns from valid to the DAC drivers is too short for a routed path.
+     - low
+     - 2.5 ns in the transistor runs until the routed figure exists.
+     - hilweigh/converter.py sets 2.5 ns. The flow's slack rows are pending.
+   * - C1
+     - The settling and DC error rows can pass on the DAC's schematic while the
+       extracted DAC misses them.
+     - medium
+     - Run settling at ss_cold and dc_error at every corner with the extracted DAC
+       inside the core, against the same limits.
+     - Pending (``dac_extracted_settling`` and ``dac_extracted_dc_error``) until
+       the DAC is drawn.
+
+A stopped clock drains the boost capacitors of a tracking switch. No circuit fix
+is planned, and the datasheet requires the clock to run while the macro is out
+of reset.
