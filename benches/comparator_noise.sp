@@ -117,18 +117,8 @@ delete all
 noise v(sense) vdm dec 20 1k $&bandwidth
 
 * ngspice's inoise_total disagreed with its own spectrum by three orders of
-* magnitude in this deck, so the density is integrated by the trapezoid rule.
+* magnitude in this deck, so the post script integrates the density.
 setplot noise1
-let density = inoise_spectrum
-let points  = length(density)
-let power   = 0
-let k       = 1
-while k < points
-  let power = power + 0.5*(density[k]^2 + density[k-1]^2)*(frequency[k] - frequency[k-1])
-  let k = k + 1
-end
-let density_top_nv = 1e9*density[points-1]
-let noise_mv_rms   = 1e3*sqrt(power)
-print density_top_nv noise_mv_rms
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

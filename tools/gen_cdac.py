@@ -37,83 +37,85 @@ SLICES = """\
 
 * Widths scale with the units of the group so that every switch gives about
 * the same RC per unit, which keeps the top plate free of a slow residue when
-* the held capacitors are kicked by a move.
-.subckt hilweigh_cdac_switch bottom high_n low middle middle_n vrefp vcm vrefn vdda vssa units=1
+* the held capacitors are kicked by a move. The vcm switch is a pfet alone
+* because an nfet passing 0.9 V at ss_cold and 1.62 V is nearly off.
+.subckt hilweigh_cdac_switch bottom high_n low middle_n vrefp vcm vrefn vdda vssa units=1
 .param wh = {max(0.42, 0.06*units)}
 .param wl = {max(0.42, 0.02*units)}
-.param wp = {max(0.42, 0.25*units)}
-.param wn = {max(0.42, 0.12*units)}
+.param wm = {max(0.42, 0.25*units)}
 Xhigh   bottom high_n   vrefp vdda sky130_fd_pr__pfet_01v8     w={wh} l=0.15 ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58} ps={2*wh+0.58} $ 90 kohm a unit at 1.5 V, RC 1.0 ns at ss_cold
 Xlow    bottom low      vrefn vssa sky130_fd_pr__nfet_01v8     w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58} $ 70 kohm a unit at 0.3 V, RC 0.8 ns at ss_cold
-Xmidp   bottom middle_n vcm   vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 90 kohm a unit with Xmidn, RC 1.0 ns at ss_cold
-Xmidn   bottom middle   vcm   vssa sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ helps the pfet on a downward kick
+Xmiddle bottom middle_n vcm   vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l=0.35 ad={0.29*wm} as={0.29*wm} pd={2*wm+0.58} ps={2*wm+0.58} $ 100 kohm a unit at 0.9 V, RC 1.1 ns at ss_cold
 .ends hilweigh_cdac_switch
 
 * -----------------------------------------------------------------------------
 * Break-before-make driver of one decision
 * -----------------------------------------------------------------------------
 
-* A switch turns on only after the last inverter of every other switch of the
-* same group has turned off. dp = dn = 1 decodes to the vcm state.
-.subckt hilweigh_cdac_driver dp dn up up_n down down_n middle middle_n vdda vssa units=1
-.param wmn = {max(0.42, 0.02*units)}
-.param wmp = {max(0.84, 0.04*units)}
-.param wbn = {max(0.42, 0.05*units)}
-.param wbp = {max(0.84, 0.10*units)}
+* Each gate that turns a switch on waits for the last node of every other
+* state: up_n waits for middle_n and down_n, down for up and middle, and
+* middle_n for up_off and down_n. dp = dn = 1 decodes to the vcm state.
+.subckt hilweigh_cdac_driver dp dn up up_n down down_n middle_n vdda vssa units=1
+.param wxn = {max(0.42, 0.02*units)}
+.param wxp = {max(0.84, 0.04*units)}
+.param wmn = {max(0.42, 0.06*units)}
+.param wmp = {max(0.42, 0.08*units)}
+.param wun = {max(0.42, 0.06*units)}
+.param wup = {max(0.42, 0.04*units)}
+.param wdn = {max(0.42, 0.02*units)}
+.param wdp = {max(0.84, 0.08*units)}
+.param win = {max(0.42, 0.02*units)}
+.param wip = {max(0.84, 0.04*units)}
+.param wbn = {max(0.42, 0.03*units)}
+.param wbp = {max(0.84, 0.06*units)}
 
-* input decode
-Xdpip   dp_n      dp        vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xdpin   dp_n      dp        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xdnip   dn_n      dn        vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xdnin   dn_n      dn        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xurp1   ur1       dp_n      vdda  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series against one nfet
-Xurp2   up_req    dn        ur1   vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series against one nfet
-Xurn1   up_req    dp_n      vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xurn2   up_req    dn        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xdrp1   dr1       dn_n      vdda  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series against one nfet
-Xdrp2   down_req  dp        dr1   vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series against one nfet
-Xdrn1   down_req  dn_n      vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xdrn2   down_req  dp        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xidp1   id1       up_req    vdda  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series against one nfet
-Xidp2   idle      down_req  id1   vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series against one nfet
-Xidn1   idle      up_req    vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xidn2   idle      down_req  vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+* input
+Xdnp    dn_n      dn        vdda  vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ four gates and the pull-up of the vcm request
+Xdnn    dn_n      dn        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ four gates and the pull-up of the vcm request
+
+* vcm request, dp xnor dn
+* A pass gate gives dp while dn is high. The inverter of dp is powered from
+* dn_n and dn, so it drives only while dn is low and floats otherwise.
+Xxtn    middle_req dn       dp    vssa sky130_fd_pr__nfet_01v8 w={wxn} l=0.15 ad={0.29*wxn} as={0.29*wxn} pd={2*wxn+0.58} ps={2*wxn+0.58} $ one NAND input pair
+Xxtp    middle_req dn_n     dp    vdda sky130_fd_pr__pfet_01v8 w={wxp} l=0.15 ad={0.29*wxp} as={0.29*wxp} pd={2*wxp+0.58} ps={2*wxp+0.58} $ one NAND input pair
+Xxip    middle_req dp       dn_n  vdda sky130_fd_pr__pfet_01v8 w={wxp} l=0.15 ad={0.29*wxp} as={0.29*wxp} pd={2*wxp+0.58} ps={2*wxp+0.58} $ one NAND input pair
+Xxin    middle_req dp       dn    vssa sky130_fd_pr__nfet_01v8 w={wxn} l=0.15 ad={0.29*wxn} as={0.29*wxn} pd={2*wxn+0.58} ps={2*wxn+0.58} $ one NAND input pair
 
 * vcm state
-Xmgp1   mid_req_n idle      vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xmgp2   mid_req_n up_n      vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xmgp3   mid_req_n down_n    vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xmgn1   mid_req_n idle      mg1   vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xmgn2   mg1       up_n      mg2   vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xmgn3   mg2       down_n    vssa  vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xmbp    middle    mid_req_n vdda  vdda sky130_fd_pr__pfet_01v8 w={wmp} l=0.15 ad={0.29*wmp} as={0.29*wmp} pd={2*wmp+0.58} ps={2*wmp+0.58} $ nfet gates of both sides and Xmnp, Xmnn
-Xmbn    middle    mid_req_n vssa  vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ nfet gates of both sides and Xmnp, Xmnn
-Xmnp    middle_n  middle    vdda  vdda sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={0.29*wbp} as={0.29*wbp} pd={2*wbp+0.58} ps={2*wbp+0.58} $ pfet gates of both sides, 70 fF at 44 units
-Xmnn    middle_n  middle    vssa  vssa sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={0.29*wbn} as={0.29*wbn} pd={2*wbn+0.58} ps={2*wbn+0.58} $ pfet gates of both sides, 70 fF at 44 units
+Xmp1    middle_n  middle_req vdda vdda sky130_fd_pr__pfet_01v8 w={wmp} l=0.15 ad={0.29*wmp} as={0.29*wmp} pd={2*wmp+0.58} ps={2*wmp+0.58} $ vcm gates of both sides, 80 fF at 44 units
+Xmp2    middle_n  up_off    vdda  vdda sky130_fd_pr__pfet_01v8 w={wmp} l=0.15 ad={0.29*wmp} as={0.29*wmp} pd={2*wmp+0.58} ps={2*wmp+0.58} $ vcm gates of both sides, 80 fF at 44 units
+Xmp3    middle_n  down_n    vdda  vdda sky130_fd_pr__pfet_01v8 w={wmp} l=0.15 ad={0.29*wmp} as={0.29*wmp} pd={2*wmp+0.58} ps={2*wmp+0.58} $ vcm gates of both sides, 80 fF at 44 units
+Xmn1    middle_n  up_off    mg1   vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ stack of three on the vcm gates
+Xmn2    mg1       down_n    mg2   vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ stack of three on the vcm gates
+Xmn3    mg2       middle_req vssa vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ stack of three on the vcm gates
+Xmip    middle    middle_n  vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one NOR input pair
+Xmin    middle    middle_n  vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one NOR input pair
 
 * up state
-Xugp1   up_req_n  up_req    vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xugp2   up_req_n  middle_n  vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xugp3   up_req_n  down_n    vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xugn1   up_req_n  up_req    ug1   vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xugn2   ug1       middle_n  ug2   vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xugn3   ug2       down_n    vssa  vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xubp    up        up_req_n  vdda  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ small switch gate and one inverter
-Xubn    up        up_req_n  vssa  vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small switch gate and one inverter
-Xunp    up_n      up        vdda  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ small switch gate and two gates
-Xunn    up_n      up        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small switch gate and two gates
+Xup1    up_n      dp        vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
+Xup2    up_n      dn_n      vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
+Xup3    up_n      middle_n  vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
+Xup4    up_n      down_n    vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
+Xun1    up_n      middle_n  ug1   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun2    ug1       down_n    ug2   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun3    ug2       dn_n      ug3   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun4    ug3       dp        vssa  vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xuip    up        up_n      vdda  vdda sky130_fd_pr__pfet_01v8 w={wip} l=0.15 ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58} ps={2*wip+0.58} $ low-side gate, one inverter and one NOR input
+Xuin    up        up_n      vssa  vssa sky130_fd_pr__nfet_01v8 w={win} l=0.15 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58} $ low-side gate, one inverter and one NOR input
+Xuop    up_off    up        vdda  vdda sky130_fd_pr__pfet_01v8 w={wip} l=0.15 ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58} ps={2*wip+0.58} $ one input pair of the vcm gate
+Xuon    up_off    up        vssa  vssa sky130_fd_pr__nfet_01v8 w={win} l=0.15 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58} $ one input pair of the vcm gate
 
 * down state
-Xdgp1   down_req_n down_req vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xdgp2   down_req_n middle_n vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xdgp3   down_req_n up_n     vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one gate load
-Xdgn1   down_req_n down_req dg1   vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xdgn2   dg1       middle_n  dg2   vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xdgn3   dg2       up_n      vssa  vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ stack of three
-Xdbp    down      down_req_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ small switch gate and one inverter
-Xdbn    down      down_req_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small switch gate and one inverter
-Xdnp    down_n    down      vdda  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ small switch gate and two gates
-Xdnn    down_n    down      vssa  vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small switch gate and two gates
+Xdp1    dg1       dp        vdda  vdda sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={0.29*wdp} as={0.29*wdp} pd={2*wdp+0.58} ps={2*wdp+0.58} $ stack of four
+Xdp2    dg2       dn_n      dg1   vdda sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={0.29*wdp} as={0.29*wdp} pd={2*wdp+0.58} ps={2*wdp+0.58} $ stack of four
+Xdp3    dg3       up        dg2   vdda sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={0.29*wdp} as={0.29*wdp} pd={2*wdp+0.58} ps={2*wdp+0.58} $ stack of four
+Xdp4    down      middle    dg3   vdda sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={0.29*wdp} as={0.29*wdp} pd={2*wdp+0.58} ps={2*wdp+0.58} $ stack of four
+Xdn1    down      dp        vssa  vssa sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58} $ low-side gate and one inverter
+Xdn2    down      dn_n      vssa  vssa sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58} $ low-side gate and one inverter
+Xdn3    down      up        vssa  vssa sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58} $ low-side gate and one inverter
+Xdn4    down      middle    vssa  vssa sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58} $ low-side gate and one inverter
+Xdip    down_n    down      vdda  vdda sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={0.29*wbp} as={0.29*wbp} pd={2*wbp+0.58} ps={2*wbp+0.58} $ high-side gate and two NAND inputs
+Xdin    down_n    down      vssa  vssa sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={0.29*wbn} as={0.29*wbn} pd={2*wbn+0.58} ps={2*wbn+0.58} $ high-side gate and two NAND inputs
 .ends hilweigh_cdac_driver
 
 * -----------------------------------------------------------------------------
@@ -179,13 +181,13 @@ def netlist():
     lines += ["* drivers"]
     for bit in BITS:
         lines.append(row([f"Xdrive{bit}", f"dp{bit}", f"dn{bit}", f"up{bit}", f"up_n{bit}",
-                          f"down{bit}", f"down_n{bit}", f"middle{bit}", f"middle_n{bit}",
-                          "vdda", "vssa", "hilweigh_cdac_driver", f"units={group_units(bit)}"]))
+                          f"down{bit}", f"down_n{bit}", f"middle_n{bit}", "vdda", "vssa",
+                          "hilweigh_cdac_driver", f"units={group_units(bit)}"]))
     lines += ["", "* switches"]
     for bit in BITS:
         for side, high_n, low in (("p", "up_n", "down"), ("n", "down_n", "up")):
             lines.append(row([f"Xswitch_{side}{bit}", f"bottom_{side}{bit}", f"{high_n}{bit}",
-                              f"{low}{bit}", f"middle{bit}", f"middle_n{bit}", "vrefp", "vcm",
+                              f"{low}{bit}", f"middle_n{bit}", "vrefp", "vcm",
                               "vrefn", "vdda", "vssa", "hilweigh_cdac_switch",
                               f"units={group_units(bit)}"]))
     lines += ["", "* LSB-array reset",
