@@ -52,15 +52,18 @@ Xmiddle bottom middle_n vcm   vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l=0.35 ad=
 * Break-before-make driver of one decision
 * -----------------------------------------------------------------------------
 
-* Each gate that turns a switch on waits for the last node of every other
-* state: up_n waits for middle_n and down_n, down for up and middle, and
-* middle_n for up_off and down_n. dp = dn = 1 decodes to the vcm state.
+* Each gate that turns a switch on waits until the other two states have
+* turned their switches off, reading the last node of each state. up_off,
+* middle and middle_off are copies kept for that purpose alone. dp = dn = 1
+* decodes to vcm.
 .subckt hilweigh_cdac_driver dp dn up up_n down down_n middle_n vdda vssa units=1
+.param wcn = {max(0.64, 0.02*units)}
+.param wcp = {max(1.26, 0.04*units)}
 .param wxn = {max(0.42, 0.02*units)}
 .param wxp = {max(0.84, 0.04*units)}
 .param wmn = {max(0.42, 0.06*units)}
-.param wmp = {max(0.42, 0.08*units)}
-.param wun = {max(0.42, 0.06*units)}
+.param wmp = {max(0.84, 0.12*units)}
+.param wun = {max(0.42, 0.05*units)}
 .param wup = {max(0.42, 0.04*units)}
 .param wdn = {max(0.42, 0.02*units)}
 .param wdp = {max(0.84, 0.08*units)}
@@ -70,8 +73,8 @@ Xmiddle bottom middle_n vcm   vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l=0.35 ad=
 .param wbp = {max(0.84, 0.06*units)}
 
 * input
-Xdnp    dn_n      dn        vdda  vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ four gates and the pull-up of the vcm request
-Xdnn    dn_n      dn        vssa  vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ four gates and the pull-up of the vcm request
+Xdnp    dn_n      dn        vdda  vdda sky130_fd_pr__pfet_01v8 w={wcp} l=0.15 ad={0.29*wcp} as={0.29*wcp} pd={2*wcp+0.58} ps={2*wcp+0.58} $ two gate pairs, one pass gate and the vcm request, 20 fF at 44 units
+Xdnn    dn_n      dn        vssa  vssa sky130_fd_pr__nfet_01v8 w={wcn} l=0.15 ad={0.29*wcn} as={0.29*wcn} pd={2*wcn+0.58} ps={2*wcn+0.58} $ two gate pairs, one pass gate and the vcm request, 20 fF at 44 units
 
 * vcm request, dp xnor dn
 * A pass gate gives dp while dn is high. The inverter of dp is powered from
@@ -88,18 +91,23 @@ Xmp3    middle_n  down_n    vdda  vdda sky130_fd_pr__pfet_01v8 w={wmp} l=0.15 ad
 Xmn1    middle_n  up_off    mg1   vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ stack of three on the vcm gates
 Xmn2    mg1       down_n    mg2   vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ stack of three on the vcm gates
 Xmn3    mg2       middle_req vssa vssa sky130_fd_pr__nfet_01v8 w={wmn} l=0.15 ad={0.29*wmn} as={0.29*wmn} pd={2*wmn+0.58} ps={2*wmn+0.58} $ stack of three on the vcm gates
-Xmip    middle    middle_n  vdda  vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one NOR input pair
-Xmin    middle    middle_n  vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one NOR input pair
+Xmip    middle    middle_n  vdda  vdda sky130_fd_pr__pfet_01v8 w={wip} l=0.15 ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58} ps={2*wip+0.58} $ one NOR input pair and one inverter, 11 fF at 44 units
+Xmin    middle    middle_n  vssa  vssa sky130_fd_pr__nfet_01v8 w={win} l=0.15 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58} $ one NOR input pair and one inverter, 11 fF at 44 units
+
+* The high-side gate waits two more stages for the vcm gates, which rise
+* slowly under their load, so that they are within 0.35 V of vdda first.
+Xmop    middle_off middle   vdda  vdda sky130_fd_pr__pfet_01v8 w={wip} l=0.15 ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58} ps={2*wip+0.58} $ one NAND input pair, 8 fF at 44 units
+Xmon    middle_off middle   vssa  vssa sky130_fd_pr__nfet_01v8 w={win} l=0.15 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58} $ one NAND input pair, 8 fF at 44 units
 
 * up state
 Xup1    up_n      dp        vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
 Xup2    up_n      dn_n      vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
-Xup3    up_n      middle_n  vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
+Xup3    up_n      middle_off vdda vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
 Xup4    up_n      down_n    vdda  vdda sky130_fd_pr__pfet_01v8 w={wup} l=0.15 ad={0.29*wup} as={0.29*wup} pd={2*wup+0.58} ps={2*wup+0.58} $ high-side gate and one inverter
-Xun1    up_n      middle_n  ug1   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
-Xun2    ug1       down_n    ug2   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
-Xun3    ug2       dn_n      ug3   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
-Xun4    ug3       dp        vssa  vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun1    up_n      down_n    ug1   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun2    ug1       dn_n      ug2   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun3    ug2       dp        ug3   vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
+Xun4    ug3       middle_off vssa vssa sky130_fd_pr__nfet_01v8 w={wun} l=0.15 ad={0.29*wun} as={0.29*wun} pd={2*wun+0.58} ps={2*wun+0.58} $ stack of four
 Xuip    up        up_n      vdda  vdda sky130_fd_pr__pfet_01v8 w={wip} l=0.15 ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58} ps={2*wip+0.58} $ low-side gate, one inverter and one NOR input
 Xuin    up        up_n      vssa  vssa sky130_fd_pr__nfet_01v8 w={win} l=0.15 ad={0.29*win} as={0.29*win} pd={2*win+0.58} ps={2*win+0.58} $ low-side gate, one inverter and one NOR input
 Xuop    up_off    up        vdda  vdda sky130_fd_pr__pfet_01v8 w={wip} l=0.15 ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58} ps={2*wip+0.58} $ one input pair of the vcm gate
