@@ -49,6 +49,19 @@ Noise analysis at the wrong operating point
    by a short transient, and integrates the density up to 1/(2T) itself, because
    ngspice's integrated total disagreed with its own spectrum in that deck.
 
+Input capacitance that followed the residue
+   The first whole-converter runs at tt gave 53.6 dB on the 64-sample sine
+   (sine_tt) and a compressive DC error of +1.4 LSB at -0.875 V and -1.9 LSB at
+   +0.875 V (dc_error), while an ideal quantizer with the same fitted weights
+   gave 58 to 60 dB. In reset the comparator's tail floated one threshold below
+   the higher input, so the input pair's gate capacitance on the floating top
+   plates changed with the residue. A 1 um PMOS now pulls the tail to vdda in
+   reset. In a side-by-side run of the same four points at tt (scratch decks,
+   schematic), the errors fell from 1.42, -1.90, 1.29 and -1.09 LSB to 0.10,
+   0.17, 0.60 and -0.34 LSB. The comparator still meets its rows with the
+   change: 0.286 mV rms at ss_hot, 0.93 ns from clock to valid at ss_cold and a
+   158 ps data lead at ff_hot.
+
 1.3  Sampler
 ------------
 
@@ -88,7 +101,25 @@ Measures of inner nodes
    returned equal values for both plates, so the block runs measure in a control
    section.
 
-1.5  Trim fit
+1.5  DAC drivers
+----------------
+
+Driver size
+   The first driver slice held 46 transistors a decision, 506 of the DAC's 600.
+   The redesign holds 38, with a single lvt PMOS as the vcm switch, because an
+   lvt NMOS passing 0.9 V at ss_cold is about 24 times weaker a micron. The
+   DAC went from 600 to 490 transistors and the settling bench ran 1.28 times
+   faster. Settling at ss_cold moved from 6.64 ns to 6.94 ns (C11) and stayed at
+   3.65 ns (C7).
+
+Overlap of the vcm and reference switches
+   The first redesign let the vrefp gate start to fall while the vcm gate was
+   still rising under its 80 fF load, so both switches conducted for 20 to
+   60 ps at vcm-to-up (scratch runs at tt, ff_hot and ss_cold). A late copy of
+   the vcm state through two inverters now gates the reference switches, and no
+   overlap remains at a 0.35 V threshold at any of the four corners.
+
+1.6  Trim fit
 -------------
 
 Start-truncated capture padded to length

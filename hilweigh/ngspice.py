@@ -7,6 +7,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,3 +100,12 @@ def measures(text, names):
             raise SimulationError(f"measure {name} is missing or failed")
         values[name] = float(match[1])
     return values
+
+
+def bench(main):
+    """Run a command bench. A failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
