@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hilweigh import converter, dacsteps, ngspice, sar, trim
+from hilweigh import converter, dacsteps, ngspice, sampling, sar, trim
 
 POINTS      = -0.8752 + 0.25 * np.arange(8)      # V differential
 CONVERSIONS = 1                                  # the first after reset, as a tester takes it
@@ -39,16 +39,20 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(converter.workers()) as pool:
         trim_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_trim", TRIM_VDD, TRIM_TEMP)
         corner_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_corner")
+        trim_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_trim", TRIM_VDD, TRIM_TEMP)
+        corner_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_corner")
         points = [pool.submit(transistor_point, condition, timing, number, vin) for number, vin in enumerate(POINTS)]
     trim_steps, corner_steps = trim_steps.result(), corner_steps.result()
+    trim_sampling, corner_sampling = trim_sampling.result(), corner_sampling.result()
     points = [point.result() for point in points]
 
     # fit at the trim condition, held at the corner
-    fitted = trim.fit(sar.convert(trim.Ramp().inputs(), trim_steps))
+    ramp = trim.Ramp().inputs()
+    fitted = trim.fit(sar.convert(np.polyval(trim_sampling, ramp), trim_steps))
     decisions = np.array([found[0][-1] for found in points])
     resolved = np.array([found[1][-1] for found in points])
     transistors = trim.accumulate(decisions, fitted, resolved)
-    model = trim.accumulate(sar.convert(POINTS, corner_steps), fitted)
+    model = trim.accumulate(sar.convert(np.polyval(corner_sampling, POINTS), corner_steps), fitted)
     ideal = sar.ideal_code(POINTS)
 
     for number, vin in enumerate(POINTS):
@@ -57,6 +61,7 @@ def main():
     print(f"model_difference_lsb = {np.abs(model - transistors).max():.3f}")
     print(f"unresolved = {int(np.sum(resolved == 0))}")
     print(f"trim_offset_lsb = {fitted.offset:.4f}")
+    print(f"sampler_gain = {corner_sampling[-2]:.5f}")
 
 
 if __name__ == "__main__":

@@ -8,21 +8,20 @@
 * StrongARM latch
 * -----------------------------------------------------------------------------
 
-* inp above inn discharges latchp first, so outp rises. The tail is pulled
-* to vdda in reset. Left floating, it settled one threshold below the higher
-* input, so the input pair's gate capacitance on the floating top plates
-* changed with the sign and size of the residue and bent the converter's
-* transfer by up to 1.9 LSB at full scale.
+* inp above inn discharges latchp first, so outp rises. The input pair is
+* kept small because the top plates float during a conversion. Each um of
+* input width kicked about 0.4 mV into them against the residue before the
+* latch fired, and at 20 um that flipped decisions of the binary tail with
+* residues up to 3.5 mV.
 Xtail   tail    clk     vssa    vssa  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ limits current, 0.26 ns integration at ss_hot
-Xinp    drainp  inp     tail    vssa  sky130_fd_pr__nfet_01v8 w=20  l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58 $ gm for 0.30 mV rms noise at ss_hot
-Xinn    drainn  inn     tail    vssa  sky130_fd_pr__nfet_01v8 w=20  l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58 $ gm for 0.30 mV rms noise at ss_hot
+Xinp    drainp  inp     tail    vssa  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ kickback against noise, see above
+Xinn    drainn  inn     tail    vssa  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ kickback against noise, see above
 Xcnp    latchp  latchn  drainp  vssa  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ regeneration, light on latch nodes
 Xcnn    latchn  latchp  drainn  vssa  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ regeneration, light on latch nodes
 Xcpp    latchp  latchn  vdda    vdda  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ regeneration, matches cross NMOS
 Xcpn    latchn  latchp  vdda    vdda  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ regeneration, matches cross NMOS
 Xrlp    latchp  clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ precharge well inside the half period
 Xrln    latchn  clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ precharge well inside the half period
-Xrtail  tail    clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ input pair off in reset, as said above
 Xrdp    drainp  clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears drain memory between decisions
 Xrdn    drainn  clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ clears drain memory between decisions
 
