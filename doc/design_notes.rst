@@ -49,18 +49,43 @@ Noise analysis at the wrong operating point
    by a short transient, and integrates the density up to 1/(2T) itself, because
    ngspice's integrated total disagreed with its own spectrum in that deck.
 
-Input capacitance that followed the residue
+Kickback into the floating top plates
    The first whole-converter runs at tt gave 53.6 dB on the 64-sample sine
    (sine_tt) and a compressive DC error of +1.4 LSB at -0.875 V and -1.9 LSB at
    +0.875 V (dc_error), while an ideal quantizer with the same fitted weights
-   gave 58 to 60 dB. In reset the comparator's tail floated one threshold below
-   the higher input, so the input pair's gate capacitance on the floating top
-   plates changed with the residue. A 1 um PMOS now pulls the tail to vdda in
-   reset. In a side-by-side run of the same four points at tt (scratch decks,
-   schematic), the errors fell from 1.42, -1.90, 1.29 and -1.09 LSB to 0.10,
-   0.17, 0.60 and -0.34 LSB. The comparator still meets its rows with the
-   change: 0.286 mV rms at ss_hot, 0.93 ns from clock to valid at ss_cold and a
-   158 ps data lead at ff_hot.
+   gave 58 to 60 dB. Three changes to the comparator were tried, each in
+   scratch converter runs at tt on the schematic:
+
+   1. The tail pulled to vdda in every reset phase. Four DC points improved
+      (0.10, 0.17, 0.60 and -0.34 LSB), but sine_tt fell to 47.8 dB, because
+      the tail falling from vdda at each comparison kicked up to 11 mV into the
+      top plates against the residue.
+   2. The tail pulled to vdda only while tracking. The DC errors returned to
+      1.35, -1.84, 1.23 and -1.02 LSB, so the charge taken at the sampling
+      instant was not the cause.
+   3. Waveforms of the top plates then showed the residue kicked against its
+      sign before the latch fired, by about 0.4 mV for each um of input width.
+      With 20 um, decision 4 of a -0.47 V input was taken at +3.5 mV and came
+      out 0. With 6 um, eight conversions showed wrong decisions only for
+      residues of 0.2 mV or less, and 8 um flipped one at 0.5 mV.
+
+   The input pair is now 6 um wide and the tail floats in reset as before. The
+   noise at ss_hot rises from 0.305 to 0.525 mV rms (comparator_noise), within
+   the specification's 0.6 mV, and clock to valid at ss_cold is 1.05 ns.
+
+   The comparator_sequence bench drives its inputs through 50 ohm, so it can't
+   see kickback into a floating node and passed with the 20 um pair. Only the
+   converter benches show it, and a comparator bench with floating inputs is
+   on the pending list.
+
+Gain of the sampler missing from the model
+   The compressive DC error remained with the 6 um pair (2.3, -2.7, 1.7 and
+   -1.4 LSB at -0.875, +0.875, -0.625 and +0.625 V). The held top-plate voltage
+   is 0.9943 times the input at tt, and the first model took the input as the
+   top-plate voltage, so its fitted weights could not absorb the gain. The
+   model now takes the held voltage from a block run of the core (a cubic fit
+   at nine inputs from -1.05 V to +1.05 V), and dc_error at tt is 0.10 LSB with
+   the model agreeing on all eight codes.
 
 1.3  Sampler
 ------------
