@@ -115,6 +115,15 @@ Run time
    +0.3 V matched those of the reltol 1e-4 run. The DAC's drivers held 506 of its
    600 transistors, and the driver slice was redesigned to cut the run time.
 
+Runs killed for memory in the first CI run
+   Every converter run holds about 0.72 GB of models. signoff runs eight
+   benches side by side, and each command bench started up to eight runs, so
+   about fifty runs were alive at once, the kernel killed some for memory, and
+   sine_tt reached its 30 minute time-out on the loaded machine. The runs of
+   all command benches now share a machine-wide pool of slots (the smaller of
+   the cores and the memory over 1.5 GB), and the four converter benches have
+   a time-out of 100 minutes.
+
 DAC steps read after the return
    The first block run of the DAC steps read each step 40 ns after the move, but
    the capacitor returned to vcm after 30 ns, so every step read zero. The moves

@@ -3,16 +3,23 @@
 # =============================================================================
 
 import concurrent.futures
+import contextlib
 import dataclasses
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                       r"no such vector|unable to open|could not find a valid modelname|too (few|many) parameters")
+
+
+SLOT_MEMORY = 1.5e9              # bytes, one converter run holds about 0.72 GB of models
 
 
 class SimulationError(RuntimeError):
@@ -54,6 +61,36 @@ class Condition:
         return text
 
 
+def slots():
+    """How many converter runs may hold models at once on this machine, by cores and memory."""
+    with open("/proc/meminfo") as stream:
+        total = next(int(line.split()[1]) * 1024 for line in stream if line.startswith("MemTotal:"))
+    return max(1, min(len(os.sched_getaffinity(0)), int(total // SLOT_MEMORY)))
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the machine's run slots. Every bench of every corner shares them, so that the
+    runs that signoff starts side by side never hold more models than memory can."""
+    folder = Path(tempfile.gettempdir()) / "hilweigh-ngspice-slots"
+    folder.mkdir(exist_ok=True)
+    while True:
+        for number in range(slots()):
+            handle = open(folder / f"slot{number}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(1)
+
+
 def run(folder, title, body, condition, vdd=None, temp=None, minutes=30):
     """Run one deck in its own folder; return the log text. Any error raises SimulationError."""
     folder = Path(folder)
@@ -69,7 +106,7 @@ def run(folder, title, body, condition, vdd=None, temp=None, minutes=30):
         "",
     ]))
     log = folder / "run.log"
-    with open(log, "w") as stream:
+    with slot(), open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, timeout=minutes * 60)
