@@ -116,6 +116,11 @@ hilweigh/trim.py, and the benches use the same function.
 5  Characteristics
 ==================
 
-The figures of this cut are listed in section 5 of the README, each with the
+The figures of this cut are listed in section 4 of the README, each with the
 run that made it. They come from schematics and from an ideal quantizer model,
 and none yet from an extracted layout.
+
+The spectrum of the 64-sample sine converted on transistors at tt is shown in
+doc/figures/sine_tt_spectrum.png, and the DC error of the eight points at each
+corner in doc/figures/dc_error.png. Both were drawn by tools/plots.py from the
+sign-off run named in the README.

@@ -32,7 +32,7 @@ def sine_spectrum(run, output):
     axes.stem(np.arange(power.size) / 64 * 2.0, power_db, basefmt=" ")
     axes.set_ylim(-100, 5)
     axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Power (dBFS of tone)")
+    axes.set_ylabel("Power (dB, tone at 0)")
     axes.set_title(f"64-sample sine at tt on transistors, SNDR {spectrum.sndr_db(codes, 31):.1f} dB")
     figure.text(0.01, 0.01, NOTE, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
