@@ -9,7 +9,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 RTL     := rtl/hilweigh_sequencer.sv
 VVP     := $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: all rtl test check sim clean
+.PHONY: all rtl test check sim crossed clean
 
 all: rtl
 
@@ -36,9 +36,30 @@ check: rtl test
 	    signoff run $$config || exit 1; \
 	done
 
-# Converts the default sine at typical on transistors and prints its figures.
+# -----------------------------------------------------------------------------
+# Runs outside CI
+# -----------------------------------------------------------------------------
+
+# Eight DC inputs converted at typical on transistors, with their codes.
 sim: rtl
-	signoff sim signoff/hilweigh.toml sine_tt --corner tt
+	signoff sim signoff/hilweigh.toml dc_error --corner tt
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+# The benches run side by side under make -j, their corners one after another.
+CROSSED_CORNERS := ss_1v98_cold ff_1v62_hot ff_1v62_cold sf_cold sf_hot fs_cold fs_hot ss_passives_low ff_passives_high
+CROSSED_BENCHES := sampler_stress settling comparator_sequence
+
+crossed: rtl $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
+	@grep -h "^row \|error\|FAILED" $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
+
+$(BUILD)/crossed/%.log: FORCE
+	mkdir -p $(dir $@)
+	for corner in $(CROSSED_CORNERS); do \
+	    echo "== $* at $$corner"; \
+	    signoff sim runs/crossed.toml $* --corner $$corner || echo "FAILED: $* at $$corner"; \
+	done > $@ 2>&1
+
+FORCE:
 
 clean:
 	rm -rf $(BUILD)

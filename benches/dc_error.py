@@ -20,10 +20,10 @@ TRIM_VDD    = 1.8
 TRIM_TEMP   = 27
 
 
-def transistor_point(condition, timing, number, vin):
+def transistor_point(condition, timing, reltol, number, vin):
     folder = condition.folder / f"point{number}"
     converter.link_sequencer(folder)
-    body = converter.deck_body(converter.differential(vin), CONVERSIONS, timing, condition.vddd, condition.vdd)
+    body = converter.deck_body(converter.differential(vin), CONVERSIONS, timing, condition.vddd, condition.vdd, reltol=reltol)
     ngspice.run(folder, f"DC point {number} at {vin:+.4f} V", body, condition)
     return converter.read_conversions(folder, CONVERSIONS)
 
@@ -31,17 +31,22 @@ def transistor_point(condition, timing, number, vin):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clock", type=float, default=28e6, help="master clock (Hz)")
+    parser.add_argument("--reltol", type=float, default=converter.RELTOL, help="reltol of the transistor points")
     args = parser.parse_args()
     condition = ngspice.Condition.from_environment()
     timing = converter.Timing(1 / args.clock)
 
-    # block runs and transistor points side by side
+    # transistor points and block runs side by side, the longest first
+    at_trim = condition.vdd == TRIM_VDD and condition.temp == TRIM_TEMP
     with concurrent.futures.ThreadPoolExecutor(converter.workers()) as pool:
-        trim_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_trim", TRIM_VDD, TRIM_TEMP)
-        corner_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_corner")
+        points = [pool.submit(transistor_point, condition, timing, args.reltol, number, vin) for number, vin in enumerate(POINTS)]
         trim_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_trim", TRIM_VDD, TRIM_TEMP)
-        corner_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_corner")
-        points = [pool.submit(transistor_point, condition, timing, number, vin) for number, vin in enumerate(POINTS)]
+        trim_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_trim", TRIM_VDD, TRIM_TEMP)
+        if at_trim:
+            corner_sampling, corner_steps = trim_sampling, trim_steps
+        else:
+            corner_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_corner")
+            corner_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_corner")
     trim_steps, corner_steps = trim_steps.result(), corner_steps.result()
     trim_sampling, corner_sampling = trim_sampling.result(), corner_sampling.result()
     points = [point.result() for point in points]
@@ -51,12 +56,18 @@ def main():
     fitted = trim.fit(sar.convert(np.polyval(trim_sampling, ramp), trim_steps))
     decisions = np.array([found[0][-1] for found in points])
     resolved = np.array([found[1][-1] for found in points])
+    model_decisions = sar.convert(np.polyval(corner_sampling, POINTS), corner_steps)
     transistors = trim.accumulate(decisions, fitted, resolved)
-    model = trim.accumulate(sar.convert(np.polyval(corner_sampling, POINTS), corner_steps), fitted)
+    model = trim.accumulate(model_decisions, fitted)
+    transistors_exact = trim.exact(decisions, fitted, resolved)
+    model_exact = trim.exact(model_decisions, fitted)
     ideal = sar.ideal_code(POINTS)
 
     for number, vin in enumerate(POINTS):
-        print(f"* point {number}: {vin:+.4f} V ideal {ideal[number]:.2f} transistors {transistors[number]} model {model[number]}")
+        bits = "".join(str(bit) for bit in decisions[number][::-1])
+        print(f"* point {number}: {vin:+.4f} V ideal {ideal[number]:.2f}"
+              f" transistors {transistors[number]} ({transistors_exact[number]:.3f}, decisions {bits})"
+              f" model {model[number]} ({model_exact[number]:.3f})")
     print(f"dc_error_lsb = {np.abs(transistors - ideal).max():.3f}")
     print(f"model_difference_lsb = {np.abs(model - transistors).max():.3f}")
     print(f"unresolved = {int(np.sum(resolved == 0))}")

@@ -60,9 +60,11 @@ def main():
     sources = {"vdda": (condition.vdd, table[:, 1]), "vrefp": (1.5, table[:, 3]),
                "vcm": (converter.VCM, table[:, 5]), "vrefn": (0.3, table[:, 7])}
     drawn = power.average_power(table[:, 0], sources, timing.sample(1), timing.sample(per_segment - 1))
+    idle = power.average_power(table[:, 0], sources, timing.period, 2 * timing.period)
 
     print(f"sndr_db = {spectrum.sndr_db(codes, CYCLES):.3f}")
     print(f"analog_power_uw = {drawn * 1e6:.3f}")
+    print(f"idle_power_uw = {idle * 1e6:.3f}")
     print(f"unresolved = {int(np.sum(resolved == 0))}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")

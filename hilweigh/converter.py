@@ -16,8 +16,9 @@ CYCLES        = 14               # clock cycles a conversion
 VALID_TO_DAC  = 2.5e-9           # s, routed sequencer delay from valid to dp and dn
 CLOCK_TO_OUT  = 1.0e-9           # s, sequencer delay from a clock edge to track and compare_enable
 EDGE          = 200e-12          # s, bench clock edges
-RESET_CYCLES  = 3                # clock cycles of reset after power-up
+RESET_CYCLES  = 1                # clock cycles of reset after power-up
 VCM           = 0.9              # V
+RELTOL        = 1e-3             # converter runs, checked against 1e-4 on the DC points
 BITS          = range(11, 0, -1)
 VVP           = ngspice.ROOT / "build" / "rtl" / "sequencer.vvp"
 
@@ -55,34 +56,22 @@ def _names(prefix):
     return [f"{prefix}{j}" for j in BITS]
 
 
-def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), extra="", step=0.5e-9, ramp=0.0, stop=None):
-    """Sources, the analog core and the sequencer; inputs is (vinp source, vinn source).
+def supply(level, ramp=0.0):
+    """Source text of a supply or reference, rising from zero over ramp (s) where ramp is set."""
+    return f"pwl(0 0 {ramp:.4e} {level})" if ramp else f"dc {level}"
 
-    With ramp (s), supplies and references rise from zero, and the run starts from power-up.
-    """
 
-    def supply(level):
-        return f"pwl(0 0 {ramp:.4e} {level})" if ramp else f"dc {level}"
-
-    dp_seq, dn_seq = _names("dp") , _names("dn")
-    outputs = " ".join([f"d_{name}" for name in ["track", "enable", *dp_seq, *dn_seq, "done"]])
-    delayed_controls = " ".join(f"e_{name}" for name in dp_seq + dn_seq)
-    analog_controls = " ".join(f"{name}_seq" for name in dp_seq + dn_seq)
-    half = timing.period / 2
-    delays = "\n".join([f"Adelay_{name} d_{name} e_{name} phase_delay" for name in ("track", "enable")]
-                        + [f"Adelay_{name} d_{name} e_{name} control_delay" for name in dp_seq + dn_seq])
-    stop = stop or timing.stop(conversions)
-    if ".control" not in extra:
-        extra += "\n.control\nrun\n.endc"
-    lines = f"""
+def sources(inputs, clock="dc 0", ramp=0.0):
+    """Supplies, references through 10 ohm, inputs and clock through 50 ohm, as every core deck has them."""
+    return f"""
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
-Vdda   vdda  0 {supply("{vdd}")}
-Vddd   vddd  0 {supply("{vddd}")}
-Vrefp  refp_source 0 {supply(1.5)}
-Vcm    cm_source   0 {supply(VCM)}
-Vrefn  refn_source 0 {supply(0.3)}
+Vdda   vdda  0 {supply("{vdd}", ramp)}
+Vddd   vddd  0 {supply("{vddd}", ramp)}
+Vrefp  refp_source 0 {supply(1.5, ramp)}
+Vcm    cm_source   0 {supply(VCM, ramp)}
+Vrefn  refn_source 0 {supply(0.3, ramp)}
 Rrefp  refp_source vrefp 10
 Rcm    cm_source   vcm   10
 Rrefn  refn_source vrefn 10
@@ -94,17 +83,53 @@ Vinp   inp_source 0 {inputs[0]}
 Vinn   inn_source 0 {inputs[1]}
 Rinp   inp_source vinp 50
 Rinn   inn_source vinn 50
-Vclk   clk_source 0 pulse(0 {{vddd}} {(timing.start + 1) * timing.period:.6e} {EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {timing.period:.6e})
+Vclk   clk_source 0 {clock}
 Rclk   clk_source clk 50
-Vrst   rst_n 0 pwl(0 0 {timing.release:.6e} 0 {timing.release + EDGE:.6e} {{vddd}})
+"""
 
+
+def core():
+    """The analog core, its DAC controls named dp11_seq ... dn1_seq."""
+    controls = " ".join(f"{name}_seq" for name in _names("dp") + _names("dn"))
+    return f"""
 * -----------------------------------------------------------------------------
 * Analog core
 * -----------------------------------------------------------------------------
 Xcore  vinp vinn vrefp vcm vrefn clk clk_seq track_seq enable_seq
-+ {analog_controls}
++ {controls}
 + data_seq valid_seq vdda 0 vddd 0 hilweigh_core
+"""
 
+
+def analysis(stop, save=(), step=0.5e-9, reltol=RELTOL):
+    """Solver options, saved vectors and the transient of a core deck."""
+    return f"""
+.options reltol={reltol:g} method=gear klu
+.save {" ".join(save) if save else "v(vinp)"}
+.tran {step:.3e} {stop:.6e}
+"""
+
+
+def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), extra="", step=0.5e-9, ramp=0.0, stop=None,
+              reltol=RELTOL):
+    """Sources, the analog core and the sequencer; inputs is (vinp source, vinn source).
+
+    With ramp (s), supplies and references rise from zero, and the run starts from power-up.
+    """
+    dp_seq, dn_seq = _names("dp"), _names("dn")
+    outputs = " ".join([f"d_{name}" for name in ["track", "enable", *dp_seq, *dn_seq, "done"]])
+    delayed_controls = " ".join(f"e_{name}" for name in dp_seq + dn_seq)
+    analog_controls = " ".join(f"{name}_seq" for name in dp_seq + dn_seq)
+    half = timing.period / 2
+    delays = "\n".join([f"Adelay_{name} d_{name} e_{name} phase_delay" for name in ("track", "enable")]
+                        + [f"Adelay_{name} d_{name} e_{name} control_delay" for name in dp_seq + dn_seq])
+    stop = stop or timing.stop(conversions)
+    if ".control" not in extra:
+        extra += "\n.control\nrun\n.endc"
+    clock = (f"pulse(0 {{vddd}} {(timing.start + 1) * timing.period:.6e} {EDGE:.3e} {EDGE:.3e} "
+             f"{half - EDGE:.6e} {timing.period:.6e})")
+    return sources(inputs, clock, ramp) + f"""Vrst   rst_n 0 pwl(0 0 {timing.release:.6e} 0 {timing.release + EDGE:.6e} {{vddd}})
+""" + core() + f"""
 * -----------------------------------------------------------------------------
 * Sequencer RTL
 * -----------------------------------------------------------------------------
@@ -119,11 +144,7 @@ Adrive [e_track e_enable {delayed_controls}] [track_seq enable_seq {analog_contr
 .model driver        dac_bridge out_low=0 out_high={vddd} t_rise=100e-12 t_fall=100e-12
 
 {extra}
-.options reltol=1e-3 method=gear klu
-.save {" ".join(save) if save else "v(vinp)"}
-.tran {step:.3e} {stop:.6e}
-"""
-    return lines
+""" + analysis(stop, save, step, reltol)
 
 
 def link_sequencer(folder):

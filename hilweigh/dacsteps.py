@@ -36,37 +36,17 @@ def deck_body(vddd):
             readings.append(f"meas tran before{number}_{plate} find v(xcore.{plate}) at={start - 1e-9:.4e}")
             readings.append(f"meas tran after{number}_{plate} find v(xcore.{plate}) at={start + SETTLE:.4e}")
     idle = [f"V{side}{j} {side}{j}_seq 0 dc 0" for j in converter.BITS for side in ("dp", "dn") if (j, side) not in sequence]
-    controls = " ".join(f"{side}{j}_seq" for side in ("dp", "dn") for j in converter.BITS)
     stop = START + len(sequence) * MOVE
-    return f"""
-Vdda    vdda  0 {{vdd}}
-Vddd    vddd  0 {{vddd}}
-Vrefp   refp_source 0 1.5
-Vcm     cm_source   0 {converter.VCM}
-Vrefn   refn_source 0 0.3
-Rrefp   refp_source vrefp 10
-Rcm     cm_source   vcm   10
-Rrefn   refn_source vrefn 10
-Vinp    inp_source 0 dc {converter.VCM}
-Vinn    inn_source 0 dc {converter.VCM}
-Rinp    inp_source vinp 50
-Rinn    inn_source vinn 50
-Vclk    clk_source 0 dc 0
-Rclk    clk_source clk 50
+    return (converter.sources(converter.differential(0.0)) + f"""
 Vtrack  track_seq 0 pwl(0 {vddd} 70e-9 {vddd} {70e-9 + EDGE:.4e} 0)
 Venable enable_seq 0 dc 0
 {chr(10).join(lines + idle)}
-Xcore   vinp vinn vrefp vcm vrefn clk clk_seq track_seq enable_seq
-+ {controls}
-+ data_seq valid_seq vdda 0 vddd 0 hilweigh_core
-.options reltol=1e-3 method=gear klu
-.save v(xcore.topp) v(xcore.topn)
-.tran 0.5e-9 {stop:.4e}
+""" + converter.core() + converter.analysis(stop, ["v(xcore.topp)", "v(xcore.topn)"]) + f"""
 .control
 run
 {chr(10).join(readings)}
 .endc
-"""
+""")
 
 
 def measure(condition, folder, vdd=None, temp=None):

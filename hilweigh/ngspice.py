@@ -8,6 +8,7 @@ import dataclasses
 import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -140,9 +141,14 @@ def measures(text, names):
 
 
 def bench(main):
-    """Run a command bench. A failed simulation or measurement exits non-zero with its reason."""
+    """Run a command bench. A failed simulation or measurement exits non-zero with its reason.
+
+    The CPU time of every simulation the bench ran is printed as a comment line for the budget.
+    """
     try:
         main()
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"* simulation cpu minutes {(usage.ru_utime + usage.ru_stime) / 60:.1f}")

@@ -30,37 +30,18 @@ def deck_body(vddd):
         track += [f"{start + 2e-9:.4e}", "0", f"{start + 2e-9 + EDGE:.4e}", f"{vddd}",
                   f"{start + 2e-9 + TRACK:.4e}", f"{vddd}", f"{start + 2e-9 + TRACK + EDGE:.4e}", "0"]
         readings.append(f"meas tran held{number} find dif at={start + 2e-9 + TRACK + READ:.4e}")
-    controls = " ".join(f"{side}{j}_seq" for side in ("dp", "dn") for j in converter.BITS)
     idle = "\n".join(f"V{side}{j} {side}{j}_seq 0 dc 0" for side in ("dp", "dn") for j in converter.BITS)
-    return f"""
-Vdda    vdda  0 {{vdd}}
-Vddd    vddd  0 {{vddd}}
-Vrefp   refp_source 0 1.5
-Vcm     cm_source   0 {converter.VCM}
-Vrefn   refn_source 0 0.3
-Rrefp   refp_source vrefp 10
-Rcm     cm_source   vcm   10
-Rrefn   refn_source vrefn 10
-Vinp    inp_source 0 {_staircase(LEVELS, 1)}
-Vinn    inn_source 0 {_staircase(LEVELS, -1)}
-Rinp    inp_source vinp 50
-Rinn    inn_source vinn 50
-Vclk    clk_source 0 dc 0
-Rclk    clk_source clk 50
+    inputs = (_staircase(LEVELS, 1), _staircase(LEVELS, -1))
+    return (converter.sources(inputs) + f"""
 Vtrack  track_seq 0 pwl({" ".join(track)})
 Venable enable_seq 0 dc 0
 {idle}
-Xcore   vinp vinn vrefp vcm vrefn clk clk_seq track_seq enable_seq
-+ {controls}
-+ data_seq valid_seq vdda 0 vddd 0 hilweigh_core
-.options reltol=1e-3 method=gear klu
-.save v(xcore.topp) v(xcore.topn)
-.tran 0.5e-9 {LEVELS.size * SLOT:.4e}
+""" + converter.core() + converter.analysis(LEVELS.size * SLOT, ["v(xcore.topp)", "v(xcore.topn)"]) + f"""
 .control
 run
 {chr(10).join(readings)}
 .endc
-"""
+""")
 
 
 def measure(condition, folder, vdd=None, temp=None):

@@ -114,8 +114,8 @@ def rounded(trim):
 # Accumulator
 # -----------------------------------------------------------------------------
 
-def accumulate(decisions, trim, resolved=None):
-    """Output codes as the sequencer forms them: rounded, saturated to 0 ... 1023.
+def exact(decisions, trim, resolved=None):
+    """The accumulated value before rounding and saturation (LSB).
 
     An unresolved comparison left its capacitor at vcm, so it adds half its weight.
     """
@@ -123,14 +123,10 @@ def accumulate(decisions, trim, resolved=None):
     if resolved is None:
         resolved = np.ones_like(decisions)
     share = np.where(np.asarray(resolved) == 1, decisions, 0.5)
-    value = trim.offset + share @ np.asarray(trim.weights)
-    return np.clip(np.floor(value + 0.5), 0, sar.CODES - 1).astype(int)
-
-
-def exact(decisions, trim, resolved=None):
-    """The accumulated value before rounding and saturation (LSB)."""
-    decisions = np.asarray(decisions, dtype=float)
-    if resolved is None:
-        resolved = np.ones_like(decisions)
-    share = np.where(np.asarray(resolved) == 1, decisions, 0.5)
     return trim.offset + share @ np.asarray(trim.weights)
+
+
+def accumulate(decisions, trim, resolved=None):
+    """Output codes as the sequencer forms them: rounded, saturated to 0 ... 1023."""
+    value = exact(decisions, trim, resolved)
+    return np.clip(np.floor(value + 0.5), 0, sar.CODES - 1).astype(int)

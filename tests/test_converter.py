@@ -41,7 +41,7 @@ def test_missing_record_fails(tmp_path):
 def test_sampling_instants():
     timing = converter.Timing()
     assert timing.conversion == pytest.approx(500e-9)
-    assert timing.first_sample == pytest.approx(6.5 * converter.CLOCK_PERIOD)
+    assert timing.first_sample == pytest.approx(4.5 * converter.CLOCK_PERIOD)
     assert timing.sample(3) - timing.sample(1) == pytest.approx(1e-6)
     assert converter.Timing(start=28).first_sample - timing.first_sample == pytest.approx(28 * converter.CLOCK_PERIOD)
 
