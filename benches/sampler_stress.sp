@@ -49,6 +49,9 @@ Cwrst     rst         vssa       8f          $ estimate: 80 um to both LSB reset
 
 Xdut      vinp vinn topp topn track vdda vssa hilweigh_sampler
 Xcdac     topp topn
++         vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++         low low low low low low low low low low low
++         vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 +         low low low low low low low low low low low
 +         low low low low low low low low low low low
 +         rst vrefp vcm vrefn vdda vssa hilweigh_cdac

@@ -50,6 +50,9 @@ Cwrst     rst         0          8f          $ estimate: 80 um to both LSB reset
 
 Xdut      vinp vinn topp topn track vdda_sampler 0 hilweigh_sampler
 Xcdac     topp topn
++         vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++         low low low low low low low low low low low
++         vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 +         low low low low low low low low low low low
 +         low low low low low low low low low low low
 +         rst vrefp vcm vrefn vdda 0 hilweigh_cdac

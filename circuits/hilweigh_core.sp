@@ -57,9 +57,20 @@ cwenable enable vssa 2f                           $ estimate: 20 um to the clock
 * -----------------------------------------------------------------------------
 
 Xsampler   vinp vinn topp topn track vdda vssa hilweigh_sampler
-Xcdac      topp topn
-+          dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
+Xdriver    dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 +          dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
++          up_n11 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++          down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1
++          down_n11 down_n10 down_n9 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1
++          up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
++          middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
++          vdda vssa hilweigh_cdac_driver
+Xcdac      topp topn
++          up_n11 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++          down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1
++          down_n11 down_n10 down_n9 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1
++          up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
++          middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
 +          reset vrefp vcm vrefn vdda vssa hilweigh_cdac
 Xcomparator topp topn clk_cmp outp outn q qb valid vdda vssa hilweigh_comparator
 cwtopp   topp   vssa 5f                           $ estimate: 50 um sampler to comparator

@@ -1,52 +1,6 @@
-# =============================================================================
-# gen_cdac.py -- writes the split capacitor DAC netlist
-# =============================================================================
-"""Write circuits/hilweigh_cdac.sp from the capacitor plan and the slices below.
-
-Run from the project root: python3 tools/gen_cdac.py
-"""
-
-import pathlib
-
-OUTPUT = pathlib.Path("circuits/hilweigh_cdac.sp")
-
-# -----------------------------------------------------------------------------
-# Capacitor plan
-# -----------------------------------------------------------------------------
-
-MSB_UNITS = {11: 44, 10: 24, 9: 13, 8: 7, 7: 4, 6: 2}
-LSB_UNITS = {5: 14, 4: 8, 3: 4, 2: 2, 1: 1}
-BRIDGE_UNITS = 4
-TERMINATION_UNITS = 2
-UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
-
-# Wire estimates in fF
-TOP_WIRE_FF = 25.0
-LSB_WIRE_FF = 6.0
-BOTTOM_WIRE_FF_PER_UNIT = 0.5
-BOTTOM_WIRE_FF_FIXED = 2.0
-
-# -----------------------------------------------------------------------------
-# Hand-written slices
-# -----------------------------------------------------------------------------
-
-SLICES = """\
-* -----------------------------------------------------------------------------
-* Bottom-plate switch of one capacitor group
-* -----------------------------------------------------------------------------
-
-* Widths scale with the units of the group so that every switch gives about
-* the same RC per unit, which keeps the top plate free of a slow residue when
-* the held capacitors are kicked by a move. The vcm switch is a pfet alone
-* because an nfet passing 0.9 V at ss_cold and 1.62 V is nearly off.
-.subckt hilweigh_cdac_switch bottom high_n low middle_n vrefp vcm vrefn vdda vssa units=1
-.param wh = {max(0.42, 0.06*units)}
-.param wl = {max(0.42, 0.02*units)}
-.param wm = {max(0.42, 0.25*units)}
-Xhigh   bottom high_n   vrefp vdda sky130_fd_pr__pfet_01v8     w={wh} l=0.15 ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58} ps={2*wh+0.58} $ 90 kohm a unit at 1.5 V, RC 1.0 ns at ss_cold
-Xlow    bottom low      vrefn vssa sky130_fd_pr__nfet_01v8     w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58} $ 70 kohm a unit at 0.3 V, RC 0.8 ns at ss_cold
-Xmiddle bottom middle_n vcm   vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l=0.35 ad={0.29*wm} as={0.29*wm} pd={2*wm+0.58} ps={2*wm+0.58} $ 100 kohm a unit at 0.9 V, RC 1.1 ns at ss_cold
-.ends hilweigh_cdac_switch
+* =============================================================================
+* hilweigh_cdac_driver.sp -- break-before-make drivers of the DAC switches
+* =============================================================================
 
 * -----------------------------------------------------------------------------
 * Break-before-make driver of one decision
@@ -56,7 +10,7 @@ Xmiddle bottom middle_n vcm   vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l=0.35 ad=
 * turned their switches off, reading the last node of each state. up_off,
 * middle and middle_off are copies kept for that purpose alone. dp = dn = 1
 * decodes to vcm.
-.subckt hilweigh_cdac_driver dp dn up up_n down down_n middle_n vdda vssa units=1
+.subckt hilweigh_cdac_decision dp dn up up_n down down_n middle_n vdda vssa units=1
 .param wcn = {max(0.64, 0.02*units)}
 .param wcp = {max(1.26, 0.04*units)}
 .param wxn = {max(0.42, 0.02*units)}
@@ -124,104 +78,32 @@ Xdn3    down      up        vssa  vssa sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad
 Xdn4    down      middle    vssa  vssa sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58} $ low-side gate and one inverter
 Xdip    down_n    down      vdda  vdda sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={0.29*wbp} as={0.29*wbp} pd={2*wbp+0.58} ps={2*wbp+0.58} $ high-side gate and two NAND inputs
 Xdin    down_n    down      vssa  vssa sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={0.29*wbn} as={0.29*wbn} pd={2*wbn+0.58} ps={2*wbn+0.58} $ high-side gate and two NAND inputs
+.ends hilweigh_cdac_decision
+
+* -----------------------------------------------------------------------------
+* Drivers of the eleven decisions
+* -----------------------------------------------------------------------------
+
+* Each driver is sized for the units of its group, the same on both sides.
+.subckt hilweigh_cdac_driver
++ dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
++ dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
++ up_n11 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++ down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1
++ down_n11 down_n10 down_n9 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1
++ up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
++ middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
++ vdda vssa
+
+Xdrive11  dp11  dn11  up11   up_n11   down11  down_n11  middle_n11  vdda  vssa  hilweigh_cdac_decision units=44
+Xdrive10  dp10  dn10  up10   up_n10   down10  down_n10  middle_n10  vdda  vssa  hilweigh_cdac_decision units=24
+Xdrive9   dp9   dn9   up9    up_n9    down9   down_n9   middle_n9   vdda  vssa  hilweigh_cdac_decision units=13
+Xdrive8   dp8   dn8   up8    up_n8    down8   down_n8   middle_n8   vdda  vssa  hilweigh_cdac_decision units=7
+Xdrive7   dp7   dn7   up7    up_n7    down7   down_n7   middle_n7   vdda  vssa  hilweigh_cdac_decision units=4
+Xdrive6   dp6   dn6   up6    up_n6    down6   down_n6   middle_n6   vdda  vssa  hilweigh_cdac_decision units=2
+Xdrive5   dp5   dn5   up5    up_n5    down5   down_n5   middle_n5   vdda  vssa  hilweigh_cdac_decision units=14
+Xdrive4   dp4   dn4   up4    up_n4    down4   down_n4   middle_n4   vdda  vssa  hilweigh_cdac_decision units=8
+Xdrive3   dp3   dn3   up3    up_n3    down3   down_n3   middle_n3   vdda  vssa  hilweigh_cdac_decision units=4
+Xdrive2   dp2   dn2   up2    up_n2    down2   down_n2   middle_n2   vdda  vssa  hilweigh_cdac_decision units=2
+Xdrive1   dp1   dn1   up1    up_n1    down1   down_n1   middle_n1   vdda  vssa  hilweigh_cdac_decision units=1
 .ends hilweigh_cdac_driver
-
-* -----------------------------------------------------------------------------
-* Reset of the LSB-array nodes
-* -----------------------------------------------------------------------------
-
-.subckt hilweigh_cdac_reset lsb_p lsb_n rst vcm vdda vssa
-Xrip    rst_n     rst       vdda  vdda sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two pfet gates
-Xrin    rst_n     rst       vssa  vssa sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two pfet gates
-Xrpp    lsb_p     rst_n     vcm   vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RC 5.1 ns on the LSB node, 14 tau in track
-Xrpn    lsb_p     rst       vcm   vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, small injection
-Xrnp    lsb_n     rst_n     vcm   vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RC 5.1 ns on the LSB node, 14 tau in track
-Xrnn    lsb_n     rst       vcm   vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet, small injection
-.ends hilweigh_cdac_reset
-"""
-
-# -----------------------------------------------------------------------------
-# Netlist of the array
-# -----------------------------------------------------------------------------
-
-BITS = range(11, 0, -1)
-PORTS = (["topp", "topn"] + [f"dp{j}" for j in BITS] + [f"dn{j}" for j in BITS]
-         + ["rst", "vrefp", "vcm", "vrefn", "vdda", "vssa"])
-
-
-def group_units(bit):
-    return MSB_UNITS.get(bit) or LSB_UNITS[bit]
-
-
-def row(fields, width=12):
-    return " ".join(field.ljust(width) for field in fields[:-1]) + " " + fields[-1]
-
-
-def capacitor_lines(prefix, count, top, bottom):
-    return [row([f"X{prefix}_{index:02d}", top, bottom, UNIT]) for index in range(1, count + 1)]
-
-
-def side_lines(side):
-    top = f"top{side}"
-    lsb = f"lsb_{side}"
-    lines = [f"* {side.upper()} side MSB array"]
-    for bit in MSB_UNITS:
-        lines += capacitor_lines(f"c{side}{bit}", MSB_UNITS[bit], top, f"bottom_{side}{bit}")
-    lines += ["", f"* {side.upper()} side bridge, bottom plate on the LSB-array node"]
-    lines += capacitor_lines(f"b{side}", BRIDGE_UNITS, top, lsb)
-    lines += ["", f"* {side.upper()} side LSB array"]
-    for bit in LSB_UNITS:
-        lines += capacitor_lines(f"c{side}{bit}", LSB_UNITS[bit], lsb, f"bottom_{side}{bit}")
-    lines += ["", f"* {side.upper()} side termination"]
-    lines += capacitor_lines(f"t{side}", TERMINATION_UNITS, lsb, "vcm")
-    return lines
-
-
-def netlist():
-    rule = "* " + "=" * 77
-    lines = [rule, "* hilweigh_cdac.sp -- split capacitor DAC with switches and drivers", rule,
-             "* Generated by tools/gen_cdac.py. Do not edit by hand.", "", SLICES]
-
-    lines += [rule, "* DAC", rule, ""]
-    header = ".subckt hilweigh_cdac " + " ".join(PORTS)
-    lines += [header, ""]
-
-    lines += ["* drivers"]
-    for bit in BITS:
-        lines.append(row([f"Xdrive{bit}", f"dp{bit}", f"dn{bit}", f"up{bit}", f"up_n{bit}",
-                          f"down{bit}", f"down_n{bit}", f"middle_n{bit}", "vdda", "vssa",
-                          "hilweigh_cdac_driver", f"units={group_units(bit)}"]))
-    lines += ["", "* switches"]
-    for bit in BITS:
-        for side, high_n, low in (("p", "up_n", "down"), ("n", "down_n", "up")):
-            lines.append(row([f"Xswitch_{side}{bit}", f"bottom_{side}{bit}", f"{high_n}{bit}",
-                              f"{low}{bit}", f"middle_n{bit}", "vrefp", "vcm",
-                              "vrefn", "vdda", "vssa", "hilweigh_cdac_switch",
-                              f"units={group_units(bit)}"]))
-    lines += ["", "* LSB-array reset",
-              row(["Xreset", "lsb_p", "lsb_n", "rst", "vcm", "vdda", "vssa", "hilweigh_cdac_reset"]),
-              ""]
-
-    for side in ("p", "n"):
-        lines += side_lines(side) + [""]
-
-    lines += ["* wire estimates, until extraction replaces them"]
-    for side in ("p", "n"):
-        lines.append(row([f"Cwire_top{side}", f"top{side}", "vssa", f"{TOP_WIRE_FF:g}f"], 16))
-        lines.append(row([f"Cwire_lsb_{side}", f"lsb_{side}", "vssa", f"{LSB_WIRE_FF:g}f"], 16))
-    for side in ("p", "n"):
-        for bit in BITS:
-            load = BOTTOM_WIRE_FF_FIXED + BOTTOM_WIRE_FF_PER_UNIT * group_units(bit)
-            lines.append(row([f"Cwire_bottom_{side}{bit}", f"bottom_{side}{bit}", "vssa",
-                              f"{load:g}f"], 16))
-    lines += [".ends hilweigh_cdac", ""]
-    return "\n".join(lines)
-
-
-def main():
-    OUTPUT.write_text(netlist())
-    print(f"wrote {OUTPUT}")
-
-
-if __name__ == "__main__":
-    main()
