@@ -10,7 +10,7 @@ sys.path.insert(0, os.getcwd())
 from hilweigh.settling import LSB, edge_time, mean_over, read_wrdata, settle_time  # noqa: E402
 
 STOP_BEFORE_NEXT = 1e-9              # s, final span ends ahead of the next edge
-END_TIME = 99e-9                     # s, the deck runs to 100 ns
+END_TIME = 139e-9                    # s, the deck runs to 140 ns
 
 
 def main():

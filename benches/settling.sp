@@ -17,38 +17,33 @@ Rcm       vcm_src     vcm        10
 Rrefn     vrefn_src   vrefn      10
 
 * -----------------------------------------------------------------------------
-* Input at vcm and the sampling switches
+* Input at vcm
 * -----------------------------------------------------------------------------
 
 Vin       in_src      0          0.9
 Rinp      in_src      inp        50
 Rinn      in_src      inn        50
-Xsnp      inp   track    topp  0     sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-Xspp      inp   track_n  topp  vdda  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsnn      inn   track    topn  0     sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-Xspn      inn   track_n  topn  vdda  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * -----------------------------------------------------------------------------
 * Controls
 * -----------------------------------------------------------------------------
 
-* track and rst end at 20 ns and 22 ns, C11 moves up at 26 ns, C7 down at 66 ns
-Vtrack    track_src   0  PWL(0 {vddd} 20n {vddd} 20.2n 0)
-Vtrack_n  track_n_src 0  PWL(0 0 20n 0 20.2n {vddd})
-Vrst      rst_src     0  PWL(0 {vddd} 22n {vddd} 22.2n 0)
-Vdp11     dp11_src    0  PWL(0 0 26n 0 26.2n {vddd})
-Vdn7      dn7_src     0  PWL(0 0 66n 0 66.2n {vddd})
+* The sampler holds for 30 ns so that its boost capacitors charge, tracks vcm
+* from 30 ns to 60 ns and holds from then on. rst ends at 62 ns, C11 moves up
+* at 66 ns and C7 down at 106 ns.
+Vtrack    track_src   0  PWL(0 0 30n 0 30.2n {vddd} 60n {vddd} 60.2n 0)
+Vrst      rst_src     0  PWL(0 {vddd} 62n {vddd} 62.2n 0)
+Vdp11     dp11_src    0  PWL(0 0 66n 0 66.2n {vddd})
+Vdn7      dn7_src     0  PWL(0 0 106n 0 106.2n {vddd})
 Vlow      low_src     0  0
 
 Rtrack    track_src   track_in   50
-Rtrack_n  track_n_src track_n_in 50
 Rrst      rst_src     rst_in     50
 Rdp11     dp11_src    dp11_in    50
 Rdn7      dn7_src     dn7_in     50
 Rlow      low_src     low_in     50
 
 Xbtrack   track_in    0 0 vddd vddd track    sky130_fd_sc_hd__buf_2
-Xbtrack_n track_n_in  0 0 vddd vddd track_n  sky130_fd_sc_hd__buf_2
 Xbrst     rst_in      0 0 vddd vddd rst      sky130_fd_sc_hd__buf_2
 Xbdp11    dp11_in     0 0 vddd vddd dp11     sky130_fd_sc_hd__buf_2
 Xbdn7     dn7_in      0 0 vddd vddd dn7      sky130_fd_sc_hd__buf_2
@@ -75,7 +70,7 @@ Xbdn1     low_in      0 0 vddd vddd dn1      sky130_fd_sc_hd__buf_2
 Xbclk     low_in      0 0 vddd vddd clk      sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
-* DAC and its comparator load
+* Drivers, DAC and its sampler and comparator load
 * -----------------------------------------------------------------------------
 
 Xdriver dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
@@ -95,14 +90,19 @@ Xdac topp topn
 +    middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
 +    rst vrefp vcm vrefn vdda 0 hilweigh_cdac
 
-* clk held low keeps the comparator in reset
+* Sampler in hold and comparator in reset (clk held low), as in the core
+Xsampler inp inn topp topn track vdda 0 hilweigh_sampler
 Xcmp topp topn clk outp outn q qb valid vdda 0 hilweigh_comparator
+Cwtopp   topp   0  5f                             $ estimate: 50 um sampler to comparator
+Cwtopn   topn   0  5f                             $ estimate: 50 um sampler to comparator
+Cwtrack  track  0  8f                             $ estimate: 80 um to both sampler sides
+Cwrst    rst    0  8f                             $ estimate: 80 um to both LSB resets
 
 * -----------------------------------------------------------------------------
 * Analysis
 * -----------------------------------------------------------------------------
 
-.tran 10p 100n 0 20p
+.tran 10p 140n 0 20p
 
 .control
 save v(topp) v(topn) v(dp11) v(dn7)
