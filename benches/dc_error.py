@@ -67,7 +67,8 @@ def main():
         bits = "".join(str(bit) for bit in decisions[number][::-1])
         print(f"* point {number}: {vin:+.4f} V ideal {ideal[number]:.2f}"
               f" transistors {transistors[number]} ({transistors_exact[number]:.3f}, decisions {bits})"
-              f" model {model[number]} ({model_exact[number]:.3f})")
+              f" model {model[number]} ({model_exact[number]:.3f})"
+              f" cpu {ngspice.cpu_minutes(condition.folder / f'point{number}'):.2f} min")
     print(f"dc_error_lsb = {np.abs(transistors - ideal).max():.3f}")
     print(f"model_difference_lsb = {np.abs(model - transistors).max():.3f}")
     print(f"unresolved = {int(np.sum(resolved == 0))}")

@@ -12,6 +12,7 @@ import resource
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -107,19 +108,33 @@ def run(folder, title, body, condition, vdd=None, temp=None, minutes=30):
         "",
     ]))
     log = folder / "run.log"
+    expired = threading.Event()
     with slot(), open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{title}: ngspice had not finished after {minutes} minutes; see {log}") from None
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+    if expired.is_set():
+        raise SimulationError(f"{title}: ngspice had not finished after {minutes} minutes; see {log}")
+    returncode = process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = log.read_text(errors="replace")
     found = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{title}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+    if returncode != 0 or found:
+        raise SimulationError(f"{title}: ngspice failed ({found[0] if found else f'exit {returncode}'}); see {log}")
     if "Transient op finished" in text:
         raise SimulationError(f"{title}: the operating point converged only by the transient fallback; see {log}")
     return text
+
+
+def cpu_minutes(folder):
+    """CPU time of the last ngspice run in a folder."""
+    path = Path(folder) / "cpu_seconds.txt"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing: no run finished there")
+    return float(path.read_text()) / 60
 
 
 def run_all(jobs, workers):
