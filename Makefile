@@ -9,9 +9,9 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 RTL     := rtl/hilweigh_sequencer.sv
 VVP     := $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: all rtl test check sim clean
+.PHONY: all rtl layout test check sim clean
 
-all: rtl
+all: rtl layout
 
 # -----------------------------------------------------------------------------
 # Sequencer for the transistor runs
@@ -22,6 +22,20 @@ rtl: $(VVP)
 $(VVP): $(RTL) benches/sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Drawn DAC
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout/hilweigh_cdac.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/hilweigh_cdac.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
