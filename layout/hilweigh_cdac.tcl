@@ -146,8 +146,8 @@ set spine_slot   {lsb 0 5 1 4 2 3 3 2 4 1 5 6 6 7 7 8 8 9 9 10 10 11 11 vcm 12}
 # unit arrays: ten columns with the dummy ring, the MSB array on top
 set unit_x0      32.0
 set unit_pitch   5.2
-set msb_pitch    7.0
-set lsb_pitch    6.4
+set msb_pitch    7.8
+set lsb_pitch    7.2
 set lsb_y0       0.0
 set lsb_rows     6
 set bridge_y     [expr {$lsb_y0 + ($lsb_rows - 1) * $lsb_pitch + 7.0}]
@@ -302,17 +302,17 @@ proc draw_side {side} {
         instance hilweigh_cdac_unit $x $bridge_y $orientation
         rect m4 [expr {$x + $toward * $strip_left}] [expr {$bridge_y + 0.7}] \
                 [expr {$x + $toward * $strip_right}] [expr {$bridge_y + 2.6}]
-        vwire m3 [expr {$x + $toward * $stub_x}] [expr {$bridge_y - 2.0}] [expr {$bridge_y - $plate_half + 0.1}] 0.4
+        vwire m3 [expr {$x + $toward * $stub_x}] [expr {$bridge_y - 3.0}] [expr {$bridge_y - $plate_half + 0.1}] 0.4
     }
     rect m4 [expr {$bridge_left + $toward * $strip_right}] [expr {$bridge_y + 1.6}] \
             [expr {$bridge_right + $toward * $strip_left}] [expr {$bridge_y + 2.6}]
     set stub_near [expr {$bridge_left + $toward * $stub_x}]
     set stub_far  [expr {$bridge_right + $toward * $stub_x}]
-    rect m3 [expr {$stub_near + $toward * 0.3}] [expr {$bridge_y - 2.2}] \
-            [expr {$stub_far - $toward * 0.3}] [expr {$bridge_y - 1.6}]
-    via via3 $gap_x [expr {$bridge_y - 1.9}]
+    rect m3 [expr {$stub_near + $toward * 0.3}] [expr {$bridge_y - 3.2}] \
+            [expr {$stub_far - $toward * 0.3}] [expr {$bridge_y - 2.6}]
+    via via3 $gap_x [expr {$bridge_y - 2.9}]
     lassign [dict get $spans lsb_bars] lsb_top lsb_bottom
-    vwire m4 $gap_x [expr {$lsb_top - 1.0}] [expr {$bridge_y - 1.6}] 0.6
+    vwire m4 $gap_x [expr {$lsb_top - 1.0}] [expr {$bridge_y - 2.6}] 0.6
 }
 
 # -----------------------------------------------------------------------------
@@ -440,7 +440,9 @@ foreach side {-1 1} p {p n} {
     via via2 $spine $reset_drain
     set spans [expr {$side < 0 ? $spans_p : $spans_n}]
     set lsb_top [lindex [dict get $spans lsb_bars] 0]
-    vwire m3 $spine [expr {$reset_drain - 0.2}] [expr {$lsb_top - 0.3}] 0.4
+    set low  [expr {min($reset_drain, $lsb_top - 0.5) - 0.3}]
+    set high [expr {max($reset_drain, $lsb_top - 0.5) + 0.3}]
+    vwire m3 $spine $low $high 0.4
     via via3 $spine [expr {$lsb_top - 0.5}]
     set near [expr {$side * ($unit_x0 + $unit_pitch)}]
     hwire m4 [expr {$lsb_top - 0.5}] $spine $near 1.0
