@@ -382,34 +382,4 @@ Xcn1_01         lsb_n         bottom_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 u
 Xtn_01          lsb_n         vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um unit, own mismatch draw
 Xtn_02          lsb_n         vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um unit, own mismatch draw
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads, until the extraction replaces them
-* -----------------------------------------------------------------------------
-
-Cwire_topp          topp            vssa 25f $ estimate
-Cwire_lsb_p         lsb_p           vssa 6f $ estimate
-Cwire_topn          topn            vssa 25f $ estimate
-Cwire_lsb_n         lsb_n           vssa 6f $ estimate
-Cwire_bottom_p11    bottom_p11      vssa 24f $ estimate
-Cwire_bottom_p10    bottom_p10      vssa 14f $ estimate
-Cwire_bottom_p9     bottom_p9       vssa 8.5f $ estimate
-Cwire_bottom_p8     bottom_p8       vssa 5.5f $ estimate
-Cwire_bottom_p7     bottom_p7       vssa 4f $ estimate
-Cwire_bottom_p6     bottom_p6       vssa 3f $ estimate
-Cwire_bottom_p5     bottom_p5       vssa 9f $ estimate
-Cwire_bottom_p4     bottom_p4       vssa 6f $ estimate
-Cwire_bottom_p3     bottom_p3       vssa 4f $ estimate
-Cwire_bottom_p2     bottom_p2       vssa 3f $ estimate
-Cwire_bottom_p1     bottom_p1       vssa 2.5f $ estimate
-Cwire_bottom_n11    bottom_n11      vssa 24f $ estimate
-Cwire_bottom_n10    bottom_n10      vssa 14f $ estimate
-Cwire_bottom_n9     bottom_n9       vssa 8.5f $ estimate
-Cwire_bottom_n8     bottom_n8       vssa 5.5f $ estimate
-Cwire_bottom_n7     bottom_n7       vssa 4f $ estimate
-Cwire_bottom_n6     bottom_n6       vssa 3f $ estimate
-Cwire_bottom_n5     bottom_n5       vssa 9f $ estimate
-Cwire_bottom_n4     bottom_n4       vssa 6f $ estimate
-Cwire_bottom_n3     bottom_n3       vssa 4f $ estimate
-Cwire_bottom_n2     bottom_n2       vssa 3f $ estimate
-Cwire_bottom_n1     bottom_n1       vssa 2.5f $ estimate
 .ends hilweigh_cdac
