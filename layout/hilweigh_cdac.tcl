@@ -128,7 +128,7 @@ foreach {key type w l} {
     inverter_low  nfet_01v8 0.84 0.15
     inverter_high pfet_01v8 1.68 0.15
 } {
-    dict set devices $key [list [device_cell sky130_fd_pr__$type $w $l] $w $l]
+    dict set devices $key [device_cell sky130_fd_pr__$type $w $l]
 }
 
 load hilweigh_cdac
@@ -211,7 +211,7 @@ set msb_plan [centroid_plan 12 8 {dummy dummy} {9 8 1  6 6 1  7 7 2  8 8 3  9 9 
 set lsb_plan [centroid_plan 4 8 {1 dummy} {2 2 1  termination termination 1  3 3 2  4 4 4  5 5 7}]
 
 # -----------------------------------------------------------------------------
-# One side: arrays, bridge, spines and switches
+# One side: arrays, bridge and channel tracks
 # -----------------------------------------------------------------------------
 
 # side is -1 for P (left) and +1 for N (right). Units on N are flipped so that
@@ -226,9 +226,9 @@ proc draw_side {side} {
     set orientation [expr {$side < 0 ? "" : "h"}]
     set spans [dict create]
 
-    foreach {array plan y0 pitch rows track_slot top_net} [list \
-            msb $msb_plan $msb_y0 $msb_pitch $msb_rows $msb_track top$p \
-            lsb $lsb_plan $lsb_y0 $lsb_pitch $lsb_rows $lsb_track lsb_$p] {
+    foreach {array plan y0 pitch rows track_slot} [list \
+            msb $msb_plan $msb_y0 $msb_pitch $msb_rows $msb_track \
+            lsb $lsb_plan $lsb_y0 $lsb_pitch $lsb_rows $lsb_track] {
         set columns 10
         set inner_top    [expr {$y0 + ($rows - 2) * $pitch + $plate_half + 1.6}]
         set inner_bottom [expr {$y0 + $pitch - $plate_half - 1.6}]
@@ -324,7 +324,7 @@ proc draw_side {side} {
 # vertical metal3 rails, and the gate rises to a metal2 pin above.
 proc device_at {key side x y level_source level_drain level_bulk level_gate} {
     global devices geometry
-    set cell [lindex [dict get $devices $key] 0]
+    set cell [dict get $devices $key]
     instance $cell $x $y
     dict with geometry($cell) {}
     set toward [expr {-$side}]
@@ -347,12 +347,12 @@ proc device_at {key side x y level_source level_drain level_bulk level_gate} {
 
 proc ring_of {key} {
     global devices geometry
-    return [dict get $geometry([lindex [dict get $devices $key] 0]) ring]
+    return [dict get $geometry([dict get $devices $key]) ring]
 }
 
 proc rail_x {key side terminal} {
     global devices geometry
-    set cell [lindex [dict get $devices $key] 0]
+    set cell [dict get $devices $key]
     set toward [expr {-$side}]
     if {$terminal eq "source"} {
         return [expr {$toward * ([dict get $geometry($cell) strip_x] - 0.7)}]
@@ -370,7 +370,6 @@ proc in_band {y} {
 }
 
 set bands {}
-set spans_p {}
 draw_side -1
 set spans_p $spans
 draw_side 1
@@ -378,7 +377,6 @@ set spans_n $spans
 
 set stack_top [expr {$msb_y0 + ($msb_rows - 1) * $msb_pitch - 2.0}]
 set row_top   $stack_top
-set rail_low  [dict create]
 
 foreach bit {11 10 9 8 7 6 5 4 3 2 1} {
     set ring 0
@@ -392,8 +390,7 @@ foreach bit {11 10 9 8 7 6 5 4 3 2 1} {
     set drain  [expr {$source - 0.7}]
     set bulk   [expr {$drain - 0.7}]
 
-    foreach side {-1 1} p {p n} gates [list [list high up_n low down] [list high down_n low up]] {
-        set toward [expr {-$side}]
+    foreach side {-1 1} gates [list [list high up_n low down] [list high down_n low up]] {
         set spine [expr {$side * ($spine_x0 + $spine_pitch * [dict get $spine_slot $bit])}]
         set ends {}
         foreach kind {low high middle} {
@@ -430,7 +427,7 @@ set reset_vcm   [expr {$y - 2.3}]
 set reset_drain [expr {$reset_vcm - 0.7}]
 set reset_vdda  [expr {$reset_drain - 0.7}]
 set reset_vssa  [expr {$reset_vdda - 0.7}]
-foreach side {-1 1} p {p n} {
+foreach side {-1 1} {
     set x_low    [expr {$side * [dict get $column_x low]}]
     set x_middle [expr {$side * [dict get $column_x middle]}]
     lassign [device_at reset_low    $side $x_low    $y $reset_vcm $reset_drain $reset_vssa $reset_rst]   d1
@@ -490,7 +487,6 @@ foreach {kind net end} {low vssa inverter high vdda inverter middle vdda reset} 
 set bars {vrefp 0 vrefn 1 vcm 2 vdda 3 vssa 4}
 set bottom_of [dict create switch [expr {$row_top + 0.2}] reset $reset_vdda inverter $inverter_vssa]
 foreach side {-1 1} {
-    set toward [expr {-$side}]
     foreach {kind terminal net end} $rails {
         set rail [expr {$side * [dict get $column_x $kind] + [rail_x ${kind}1 $side $terminal]}]
         set top [expr {$bar_y + 0.9 * [dict get $bars $net]}]
