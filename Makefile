@@ -44,7 +44,7 @@ $(LAYOUT): layout/hilweigh_cdac.tcl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
+check: rtl layout test
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
