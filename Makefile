@@ -9,9 +9,9 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 RTL     := rtl/hilweigh_sequencer.sv
 VVP     := $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: all rtl test check sim crossed clean
+.PHONY: all rtl layout test check sim crossed clean
 
-all: rtl
+all: rtl layout
 
 # -----------------------------------------------------------------------------
 # Sequencer for the transistor runs
@@ -24,13 +24,27 @@ $(VVP): $(RTL) benches/sequencer_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # -----------------------------------------------------------------------------
+# Drawn DAC
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout/hilweigh_cdac.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/hilweigh_cdac.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
+check: rtl layout test
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -41,7 +55,7 @@ check: rtl test
 # -----------------------------------------------------------------------------
 
 # Eight DC inputs converted at typical on transistors, with their codes.
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/hilweigh.toml dc_error --corner tt
 
 # Each block's shortest bench at the crossings of the specification's ranges.
@@ -49,7 +63,7 @@ sim: rtl
 CROSSED_CORNERS := ss_1v98_cold ff_1v62_hot ff_1v62_cold sf_cold sf_hot fs_cold fs_hot ss_passives_low ff_passives_high
 CROSSED_BENCHES := sampler_stress settling comparator_sequence
 
-crossed: rtl $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
+crossed: rtl layout $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
 	@grep -h "^row \|error\|FAILED" $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
 
 $(BUILD)/crossed/%.log: FORCE
