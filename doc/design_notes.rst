@@ -162,6 +162,67 @@ Start-truncated capture padded to length
    repeated shifts every later input, which the offset can't absorb, so the fit
    now refuses a capture whose residue exceeds 4 LSB (tests/test_trim.py).
 
+1.7  Drawn DAC
+--------------
+
+The DAC is drawn by layout/hilweigh_cdac.tcl. Each failure below was met while
+bringing it to zero DRC errors and an LVS match (signoff run of
+signoff/hilweigh_cdac.toml).
+
+No transistors in the first GDS
+   The device cells were saved in build/layout, which Magic did not search, so
+   the GDS held only the MIM array and wires. The script now adds that folder to
+   Magic's search path.
+
+Transistor terminals off their expected places
+   With only the top gate contact, the kit's generator moves the channel off the
+   cell origin. The script reads each terminal's position back from the saved
+   cell instead of assuming it.
+
+Bridge bottom plates open
+   Two of the four bridge units of each side were open in LVS, because the
+   metal3 bar under the bridge fell short of the end stubs. The bar now spans
+   them.
+
+Metal3 too near the MIM plates (capm.11)
+   Stubs of the row above came within 1.34 um of the MIM plates (60 errors). The
+   row pitch went from 7.0 to 7.8 um in the MSB array and from 6.4 to 7.2 um in
+   the LSB array. The bridge's own bar then gave 30 more errors and was moved
+   1 um lower.
+
+LSB node open at its via
+   The metal3 line of the LSB-array node did not cover its via3 (met3.6, and an
+   open on lsb_p in LVS). The line now spans both ends.
+
+Ideal wire estimates refused by LVS
+   The schematic's estimated bottom-plate wire loads are ideal capacitors, which
+   LVS refuses. They were removed when the layout landed, and every bench now
+   simulates the extraction.
+
+1.8  Converter runs with the split driver
+-----------------------------------------
+
+reltol of the converter runs
+   The converter runs set reltol to 1e-3 against the configuration's 1e-4. The
+   eight DC points at ss_hot were run at both (schematic DAC with the split
+   driver, first-cut comparator, scratch signoff sim of dc_error with the
+   points at 1e-4). Every decision and every unrounded accumulated value was the
+   same in both, from 64.625 LSB at -0.8752 V to 959.500 LSB at +0.8748 V. A
+   point took 1.5 to 1.9 CPU minutes at 1e-3 and 3.2 to 3.9 at 1e-4, so the runs
+   stay at 1e-3. This was not repeated with the redesigned comparator or the
+   extracted DAC.
+
+Reset before the first sample
+   The runs held reset for three clock cycles before release, which is 2 T of
+   every one-conversion run spent before tracking. Reset now lasts one cycle,
+   because the operating point already starts with the boost capacitors
+   charged, and the startup bench, which ramps the supplies from zero, keeps its
+   own 1 us ramp ahead of it. A DC point at ss_hot now ends at 17 T.
+
+Block runs repeated at the trim condition
+   At tt the corner is the trim condition itself, so dc_error and dc_3msps ran
+   the same two block runs twice. They are now run once there.
+
 2  Open misses
 ==============
 
