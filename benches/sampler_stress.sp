@@ -86,8 +86,10 @@ set terminals = (
 + xdut.trackd   xdut.trackb   vdda          vdda
 + xdut.delay1   xdut.trackd   vssa          vssa
 + xdut.delay1   xdut.trackd   vdda          vdda
++ xdut.delay1   vssa          xdut.delay1   vssa
 + xdut.delay2   xdut.delay1   vssa          vssa
 + xdut.delay2   xdut.delay1   vdda          vdda
++ xdut.delay2   vssa          xdut.delay2   vssa
 + xdut.holdlate xdut.delay2   vssa          vssa
 + xdut.holdlate xdut.delay2   vdda          vdda
 + xdut.ctopp    xdut.cbotp    xdut.ctopp    xdut.cbotp
@@ -126,6 +128,9 @@ set terminals = (
 let count = $#terminals
 let worst = 0
 let worst_edges = 0
+let worst_at = 0
+set worst_a = none
+set worst_b = none
 let base = 1
 while base < count
   let i = 0
@@ -144,6 +149,9 @@ while base < count
       end
       if peak_edges > worst_edges
         let worst_edges = peak_edges
+        let worst_at = vecmax(time * (across ge peak_edges))
+        set worst_a = $node_a
+        set worst_b = $node_b
       end
       let j = j + 1
     end
@@ -161,6 +169,7 @@ echo devices_checked = $&devices
 echo boosted_gate_v = $&boosted
 echo max_terminal_v = $&worst_edges
 echo max_terminal_v_settled = $&worst
+echo worst pair $worst_a to $worst_b, at $&worst_at s
 .endc
 
 .end
