@@ -228,13 +228,44 @@ Block runs repeated at the trim condition
 
 Sampler terminal voltage at ff_hot
    The largest voltage between two terminals of a sampler device, taken over the
-   whole run of sampler_stress at ff_hot, is 2.28 V against the row's 1.98 V. It
-   comes from the sampler's delay chain overshooting for about 100 ps at the
-   track edges. Outside 5.2 ns windows at those edges it is 1.980 V. A first
-   measure left the edge windows out and rounded to the millivolt, which met the
-   row, and was replaced by the whole-run figure, because the row names every
-   instant. Attempts at the circuit:
+   whole run of sampler_stress at ff_hot, is 2.039 V against the row's 1.98 V.
+   It was 2.28 V in the first cut. A first measure left the track edges out and
+   rounded to the millivolt, which met the row, and was replaced by the
+   whole-run figure, because the row names every instant.
+
+   The 2.28 V was node delay1 of the delay chain at 2.282 V against vssa on the
+   rising track edge, and -0.265 V on the falling one. The long, weak delay
+   inverters dumped their channel charge into lightly loaded nodes and were too
+   weak to pull them back. The same run had gatep 96 mV below vssa at the start
+   of track (charge of the gate pull-down as it turns off), the boost
+   capacitor's bottom plate 86 mV below vssa, and at ss_cold 2.082 V across the
+   cascode at the sampling edge.
+
+   Attempts, each a schematic run of sampler_stress (the largest figure and
+   where it sits):
 
    1. Bulks on vssa: 3.1 V gate to bulk (by analysis, before simulation).
-   2. Switched wells and a cascode well: 2.28 V with edges (sampler_stress,
-      ff_hot, schematic).
+   2. Switched wells and a cascode well: 2.28 V at ff_hot.
+   3. Delay inverters at l = 0.15 um with 100 fF kit capacitors: 2.0815 V at
+      ff_hot (gate undershoot), 2.0821 V at ss_cold (cascode).
+   4. Capacitors cut to 35 fF, release device 4 um, cascode 8 um, Xinv1n
+      0.5 um: 2.0466 V at ff_hot (trackd), 1.9898 V at ss_cold.
+   5. As 4, with Xinv2p 0.5 um, the top-gate device 1 um and Xinv1n
+      0.42/0.3 um: 2.0367 V at ff_hot, 1.9844 V at ss_cold. With the release
+      device at 8 um in place of the smaller top-gate device: 2.0469 V (holdlate
+      67 mV below vssa).
+   6. A 9 fF or a 20 fF kit capacitor on trackd: 2.0361 and 2.0304 V at ff_hot,
+      but the gate undershoot came back and the sampling edge was 70 ps later.
+      Not kept.
+   7. An lvt cascode: 2.0474 V at ff_hot (mid above vdda in track). Not kept.
+   8. Attempt 5 with a 12 um cascode and corrected junction areas (kept):
+      2.0388 V at ff_hot (trackd to vssa at the sampling edge), 1.8313 V at
+      ss_cold, 1.7932 V at ss_hot and 1.8789 V at tt. switch_thd at ss_hot is
+      -85.43 dBc, and the drive at the end of track is at least 1.356 V at
+      ss_cold and 1.342 V at ss_hot.
+
+   What remains above 1.98 V at ff_hot is the track edge itself: trackd at
+   2.037 V, trackb at 2.021 V, and the track input at 2.017 V against vssa,
+   driven by the kit's sky130_fd_sc_hd__buf_2 in the bench and in the core.
+   The row's limit equals the ff_hot supply, so any node that rings 1 mV past a
+   rail breaks it. The row stays unmet on the pending list with 2.039 V.
