@@ -51,15 +51,17 @@ not covered yet, and signoff/pending lists them.
      - Every bottom-plate switch gives an RC of at most 3 ns with the cap-high
        unit at ss_cold. The vcm gate uses lvt devices.
      - Rows ``dac_settling`` (C11) and ``dac_settling_mid`` (C7) of bench
-       settling at ss_cold, with all switches, drivers and the comparator as load.
+       settling at ss_cold, on the extracted DAC with its driver leaf, the
+       sampler in hold and the comparator as load. Row ``cdac_settling`` of the
+       drawn DAC's own configuration.
    * - R4
      - The unit was taken as 8 fF. The model gives 9.25 fF at tt, 11.24 fF at the
        cap-high corners and 7.52 fF at ff_hot.
      - medium
      - Switches sized at cap high, budgets restated per corner.
      - settling and switch_thd run at the slow corners with the kit's cap-high
-       models. The mim_unit bench that prints the unit value is pending
-       (``mim_unit``).
+       models. Bench mim_unit prints the unit value (reported row
+       ``mim_mismatch``, 30 samples at tt).
    * - R5
      - The LSB-array steps did not follow from the capacitors, and the binary tail
        has no redundancy, so 0.37 fF from a tail bottom-plate net to the top plate
@@ -68,8 +70,8 @@ not covered yet, and signoff/pending lists them.
      - Table regenerated with a termination of 2 units. Redundancy rules per move,
        and a coupling limit of 0.05 fF for the drawn DAC.
      - tests/test_plan.py (rules and trimmed accuracy for top-plate parasitics of
-       4.3, 6 and 8 units, and the 0.37 fF case). The extraction check waits for
-       the drawn DAC (``dac_coupling_extracted``).
+       4.3, 6 and 8 units, and the 0.37 fF case). Row ``cdac_lsb_top_coupling``
+       of the drawn DAC (bench cdac_coupling, on the extraction).
    * - R6
      - The fit accepted a reversed ramp and a capture missing its first 300
        samples.
@@ -95,7 +97,7 @@ not covered yet, and signoff/pending lists them.
      - Cascoded gate pull-down, boosted-node PMOS wells on the boosted node, and
        each switch in its own well that follows the boost capacitor.
      - Row ``sampler_terminal_voltage`` (bench sampler_stress, ff_hot). It is not
-       met yet and stands in signoff/pending.
+       met (2.039 V after eight recorded attempts) and stands in signoff/pending.
    * - R9
      - sine_tt as one transient was estimated at 38 minutes to 1.5 hours.
      - medium
@@ -112,14 +114,50 @@ not covered yet, and signoff/pending lists them.
      - low
      - 2.5 ns in the transistor runs until the routed figure exists.
      - hilweigh/converter.py sets 2.5 ns. The flow's slack rows are pending.
+   * - R12
+     - The bridge's top plate, reached through metal4 over its own plate, and a
+       top-plate strap over an LSB unit couple about 0.4 fF into an LSB
+       bottom-plate net, which breaks the binary tail.
+     - high
+     - The bridge is a block of its own between the arrays, reached by the top
+       plate from the MSB side only. Top-plate metal4 stays off the LSB array.
+     - Row ``cdac_lsb_top_coupling`` (bench cdac_coupling on the extraction,
+       each of the ten LSB bottom-plate nets against topp and topn). The model's
+       DNL with the extracted steps waits for the model (``hilweigh:spec:dnl_post_trim``).
+   * - R13
+     - The converter runs needed about 260 CPU minutes before the extracted DAC
+       added its capacitors.
+     - medium
+     - A budget of 240 CPU minutes for the converter runs. Runs stop at the
+       conversion they need, reset lasts one cycle, and block runs are not
+       repeated at the trim condition.
+     - Every command bench prints its simulation CPU time, dc_error prints each
+       conversion's, and the README records them from the CI run.
+   * - R14
+     - The latch pair's offset, divided by an integration gain that moves with
+       process, supply and temperature, drifts from its trimmed value by up to
+       3.8 LSB at ss_cold, which the DC error row can't see without mismatch.
+     - high
+     - A dynamic preamplifier ahead of the latch and an input pair with little
+       drift. DC split restated with 0.6 LSB for the drift.
+     - Row ``comparator_offset_drift`` (20 samples at ss_hot, ss_cold and
+       ff_hot). The model's DC error over 20 samples waits for the model.
+   * - R15
+     - A DAC configuration of kind analog that listed the driver, comparator or
+       sampler would fail its settling row for want of their layouts.
+     - medium
+     - signoff/hilweigh_cdac.toml lists hilweigh_cdac alone, and its bench
+       brings the other schematics in by include.
+     - Row ``cdac_settling`` of signoff/hilweigh_cdac.toml.
    * - C1
      - The settling and DC error rows can pass on the DAC's schematic while the
        extracted DAC misses them.
      - medium
      - Run settling at ss_cold and dc_error at every corner with the extracted DAC
        inside the core, against the same limits.
-     - Pending (``dac_extracted_settling`` and ``dac_extracted_dc_error``) until
-       the DAC is drawn.
+     - hilweigh_cdac has its layout key in signoff/hilweigh.toml, so settling at
+       ss_cold, dc_error at every corner and every converter bench simulate the
+       extracted DAC.
 
 A stopped clock drains the boost capacitors of a tracking switch. No circuit fix
 is planned, and the datasheet requires the clock to run while the macro is out

@@ -7,7 +7,7 @@ import numpy as np
 from . import converter, ngspice
 
 LEVELS = np.linspace(-1.05, 1.05, 9)         # V differential
-SLOT   = 200e-9                              # s, one level
+SLOT   = 110e-9                              # s, one level, read 103 ns in
 TRACK  = 2 * converter.CLOCK_PERIOD          # s
 READ   = 30e-9                               # s, after the sampling instant
 EDGE   = 200e-12                             # s
