@@ -219,6 +219,19 @@ Reset before the first sample
    charged, and the startup bench, which ramps the supplies from zero, keeps its
    own 1 us ramp ahead of it. A DC point at ss_hot now ends at 17 T.
 
+Maximum time step and the end of a run
+   Every converter run printed at 0.5 ns, which also capped the time step at
+   0.5 ns through the quiet part of each cycle, and ran one clock period past
+   the last done strobe. With a 2 ns print step (the truncation error still
+   sets the step around every edge) and the run ending 3 ns after done, the
+   eight DC points at ss_hot gave the same decisions and the same unrounded
+   values as before (scratch signoff sim of dc_error, schematic DAC, first-cut
+   comparator), and a point took 1.1 to 1.5 CPU minutes instead of 1.5 to 1.9.
+   The block runs went from 28 to 22 s (DAC steps) and from 62 to 38 s
+   (sampler transfer). The sampler's block run also holds each of its nine
+   levels for 110 ns instead of 200 ns, because the reading is taken 103 ns
+   into the level.
+
 Block runs repeated at the trim condition
    At tt the corner is the trim condition itself, so dc_error and dc_3msps ran
    the same two block runs twice. They are now run once there.

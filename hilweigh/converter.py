@@ -48,8 +48,8 @@ class Timing:
         return self.first_sample + index * self.conversion
 
     def stop(self, conversions):
-        """End of a run that completes this many conversions."""
-        return self.sample(conversions - 1) + (CYCLES - 1.5 + 1) * self.period + 3e-9
+        """End of a run: the last conversion's done rises 12.5 T after its sample, and its record is written then."""
+        return self.sample(conversions - 1) + (CYCLES - 1.5) * self.period + 3e-9
 
 
 def _names(prefix):
@@ -101,7 +101,7 @@ Xcore  vinp vinn vrefp vcm vrefn clk clk_seq track_seq enable_seq
 """
 
 
-def analysis(stop, save=(), step=0.5e-9, reltol=RELTOL):
+def analysis(stop, save=(), step=2e-9, reltol=RELTOL):
     """Solver options, saved vectors and the transient of a core deck."""
     return f"""
 .options reltol={reltol:g} method=gear klu
@@ -110,7 +110,7 @@ def analysis(stop, save=(), step=0.5e-9, reltol=RELTOL):
 """
 
 
-def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), extra="", step=0.5e-9, ramp=0.0, stop=None,
+def deck_body(inputs, conversions, timing=Timing(), vddd=1.8, vdd=1.8, save=(), extra="", step=2e-9, ramp=0.0, stop=None,
               reltol=RELTOL):
     """Sources, the analog core and the sequencer; inputs is (vinp source, vinn source).
 
