@@ -45,10 +45,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: rtl layout test
-	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	@failed=""; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 # -----------------------------------------------------------------------------
 # Runs outside CI
