@@ -106,6 +106,7 @@ set terminals = (
 + xdut.pgatep   xdut.gatep    xdut.cbotp    xdut.wellp
 + xdut.gatep    vdda          xdut.midp     xdut.midp
 + xdut.midp     xdut.trackb   vssa          vssa
++ xdut.midp     xdut.trackb   vdda          vdda
 + topp          xdut.gatep    vinp          xdut.wellp
 + xdut.wellp    xdut.gatep    xdut.cbotp    xdut.wellp
 + xdut.wellp    xdut.trackb   vssa          vssa
@@ -122,6 +123,7 @@ set terminals = (
 + xdut.pgaten   xdut.gaten    xdut.cbotn    xdut.welln
 + xdut.gaten    vdda          xdut.midn     xdut.midn
 + xdut.midn     xdut.trackb   vssa          vssa
++ xdut.midn     xdut.trackb   vdda          vdda
 + topn          xdut.gaten    vinn          xdut.welln
 + xdut.welln    xdut.gaten    xdut.cbotn    xdut.welln
 + xdut.welln    xdut.trackb   vssa          vssa

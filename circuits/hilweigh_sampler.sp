@@ -7,6 +7,10 @@
 * hold, so no gate-bulk pair sees the boosted gate. Each cascode has a p-well
 * of its own tied to its source.
 
+* In track the cascode is off and its source, mid, would float. Its leakage
+* from the boosted gate held mid at 2.005 V at slow process, 1.98 V and -40 C,
+* so Xhold ties mid to vdda while tracking.
+
 .subckt hilweigh_sampler vinp vinn topp topn track vdda vssa
 
 * -----------------------------------------------------------------------------
@@ -49,6 +53,7 @@ Xpgonp   pgatep   trackd   cbotp    vssa     sky130_fd_pr__nfet_01v8 w=0.5  l=0.
 Xpgfolp  pgatep   gatep    cbotp    wellp    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds Xtopgp on across the input range
 Xcascp   gatep    vdda     midp     midp     sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 3x the pull-down, keeps mid up at the edge
 Xpullp   midp     trackb   vssa     vssa     sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gate fall 64 ps at ss_hot
+Xholdp   midp     trackb   vdda     vdda     sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um let mid reach 2.08 V at the boost edge
 Xswp     topp     gatep    vinp     wellp    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 150 ohm at ss_hot, tau 0.2 ns on 1 pF
 Xwelonp  wellp    gatep    cbotp    wellp    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ well follows Cb bottom, never above it
 Xweloffp wellp    trackb   vssa     vssa     sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ well to vssa in hold
@@ -68,6 +73,7 @@ Xpgonn   pgaten   trackd   cbotn    vssa     sky130_fd_pr__nfet_01v8 w=0.5  l=0.
 Xpgfoln  pgaten   gaten    cbotn    welln    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ holds Xtopgn on across the input range
 Xcascn   gaten    vdda     midn     midn     sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ 3x the pull-down, keeps mid up at the edge
 Xpulln   midn     trackb   vssa     vssa     sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ gate fall 64 ps at ss_hot
+Xholdn   midn     trackb   vdda     vdda     sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um let mid reach 2.08 V at the boost edge
 Xswn     topn     gaten    vinn     welln    sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 150 ohm at ss_hot, tau 0.2 ns on 1 pF
 Xwelonn  welln    gaten    cbotn    welln    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ well follows Cb bottom, never above it
 Xweloffn welln    trackb   vssa     vssa     sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ well to vssa in hold
