@@ -277,8 +277,36 @@ Sampler terminal voltage at ff_hot
       -85.43 dBc, and the drive at the end of track is at least 1.356 V at
       ss_cold and 1.342 V at ss_hot.
 
+   9. A 2 um pfet holding the cascode's source to vdda while tracking, added
+      for the crossing below: 2.0327 V at ff_hot (trackd to vssa at the track
+      edge), 1.931 V at ss_cold, 1.8728 V at ss_hot and 1.8679 V at tt, with
+      the extracted DAC as load. switch_thd at ss_hot is -84.99 dBc, and the
+      drive at the end of track rose to 1.452 V at ss_cold and 1.446 V at ss_hot,
+      because the new device precharges the gate toward vdda before the boost.
+
    What remains above 1.98 V at ff_hot is the track edge itself: trackd at
-   2.037 V, trackb at 2.021 V, and the track input at 2.017 V against vssa,
+   2.03 V, trackb at 2.02 V, and the track input at 2.017 V against vssa,
    driven by the kit's sky130_fd_sc_hd__buf_2 in the bench and in the core.
    The row's limit equals the ff_hot supply, so any node that rings 1 mV past a
-   rail breaks it. The row stays unmet on the pending list with 2.039 V.
+   rail breaks it. The row stays unmet on the pending list with 2.033 V.
+
+Sampler terminal voltage at slow process, 1.98 V and -40 C
+   The crossing runs of sampler_stress showed 2.0657 V at slow process, 1.98 V
+   and -40 C, with 2.005 V across the gate pull-down in the middle of track.
+   The cascode's source floated in track, and with the cold pull-down barely
+   sinking the cascode's leakage from the 3.1 V gate it settled above vdda
+   (1.72 V at ss_cold and 1.79 V at ss_hot too, with vdda at 1.62 V). The case
+   is kept as the project row sampler_terminal_voltage_high_supply (ss_cold
+   with vdd and vddd at 1.98 V). Attempts, each a sampler_stress run at that
+   crossing on the schematic DAC:
+
+   1. A 0.42 um pfet holding mid to vdda while tracking: mid settled at
+      1.9802 V, but overshot to 2.149 V at the boost edge, where the 12 um
+      cascode's coupling beat the weak clamp.
+   2. The clamp at 1 um: 2.076 V at the boost edge.
+   3. The clamp at 2 um (kept): 2.0599 V on trackd at the hold edge, with mid at
+      2.054 V there. The signoff row gives 2.0595 V with the extracted DAC, and
+      the settled pairs read 1.9801 V.
+
+   What remains is the same ringing of the track edge as at ff_hot. The row
+   stays unmet on the pending list with 2.060 V.
