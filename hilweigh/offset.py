@@ -1,0 +1,140 @@
+# =============================================================================
+# offset.py -- comparator input offset from a staircase of decisions
+# =============================================================================
+
+from dataclasses import dataclass
+import re
+
+import numpy as np
+
+LSB     = 2.0 / 1024                             # V, 2 V differential full scale
+COLUMNS = ("time", "v(inp)", "v(inn)", "v(outp)", "v(outn)")
+
+
+class OffsetError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Staircase:
+    """One input level a clock period, each held through one decision."""
+
+    period:        float                         # s
+    count:         int                           # decisions
+    input_phase:   float = 0.45                  # share of a period, just before the clock edge
+    decided_phase: float = 0.95                  # share of a period, just before reset
+
+    @property
+    def middle(self):
+        return self.count / 2
+
+
+# =============================================================================
+# Reading
+# =============================================================================
+
+def read_wrdata(path, columns=COLUMNS):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise OffsetError(f"cannot read {path}: {error}") from error
+
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise OffsetError(f"{path}: columns {missing} missing from header {header}")
+    if len(rows) < 2:
+        raise OffsetError(f"{path}: {len(rows)} rows")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise OffsetError(f"{path}: unparsed row ({error})") from error
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise OffsetError(f"{path}: rows do not match the {len(header)} header columns")
+    if not np.all(np.isfinite(table)):
+        raise OffsetError(f"{path}: non-finite values")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise OffsetError(f"{path}: time does not increase")
+    return {name: table[:, header.index(name)] for name in columns}
+
+
+# =============================================================================
+# Decisions
+# =============================================================================
+
+def decisions(record, staircase):
+    """Differential input and decision (1 when outp wins) of every period."""
+    time = record["time"]
+    starts = staircase.period * np.arange(staircase.count)
+    decided = starts + staircase.decided_phase * staircase.period
+    if time[0] > starts[0] + staircase.input_phase * staircase.period or time[-1] < decided[-1]:
+        raise OffsetError(f"record spans {time[0]:.4g} to {time[-1]:.4g} s, short of {staircase.count} decisions")
+
+    sampled = starts + staircase.input_phase * staircase.period
+    inputs = np.interp(sampled, time, record["v(inp)"] - record["v(inn)"])
+    outp = np.interp(decided, time, record["v(outp)"])
+    outn = np.interp(decided, time, record["v(outn)"])
+    swing = max(np.max(record["v(outp)"]), np.max(record["v(outn)"]))
+    if not swing > 0:
+        raise OffsetError("the output pair never rose")
+    unresolved = np.nonzero(np.abs(outp - outn) < swing / 2)[0]
+    if len(unresolved):
+        raise OffsetError(f"decision {unresolved[0]} unresolved before reset")
+    return inputs, (outp > outn).astype(int)
+
+
+def transition(inputs, decided):
+    """The input where decisions turn from 0 to 1, midway between the last 0 and the first 1."""
+    inputs = np.asarray(inputs, dtype=float)
+    decided = np.asarray(decided, dtype=int)
+    if inputs.size < 2 or inputs.shape != decided.shape:
+        raise OffsetError("inputs and decisions must be records of equal length, two or more")
+    if np.any(np.diff(inputs) <= 0):
+        raise OffsetError("the staircase must rise")
+    if not np.any(decided == 1):
+        raise OffsetError(f"no decision was 1 up to {inputs[-1] * 1e3:+.3f} mV, the offset is above the range")
+    if not np.any(decided == 0):
+        raise OffsetError(f"no decision was 0 down to {inputs[0] * 1e3:+.3f} mV, the offset is below the range")
+    first_one = int(np.argmax(decided == 1))
+    if np.any(decided[first_one:] == 0):
+        raise OffsetError(f"decisions {''.join(map(str, decided))} turn more than once")
+    return 0.5 * (inputs[first_one - 1] + inputs[first_one])
+
+
+# =============================================================================
+# Coarse bracket
+# =============================================================================
+
+def probes(log):
+    """(input, decision) of each coarse decision, from the deck's "probe INPUT DECISION" lines."""
+    found = []
+    for line in log.splitlines():
+        if not line.startswith("probe"):
+            continue
+        words = line.split()
+        try:
+            value, decided = float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise OffsetError(f"unparsed probe line: {line!r}") from None
+        if decided not in (0.0, 1.0) or len(words) != 3:
+            raise OffsetError(f"unparsed probe line: {line!r}")
+        found.append((value, int(decided)))
+    return found
+
+
+def bracket(found, span, halvings):
+    """The bracket that the coarse decisions leave, each checked to probe the middle of the one before."""
+    if len(found) != halvings:
+        raise OffsetError(f"{len(found)} coarse decisions, {halvings} expected")
+    low, high = -span, span
+    for value, decided in found:
+        middle = (low + high) / 2
+        if abs(value - middle) > 1e-6 * span:
+            raise OffsetError(f"coarse decision at {value * 1e3:+.4f} mV, the bracket's middle is {middle * 1e3:+.4f} mV")
+        low, high = (low, middle) if decided else (middle, high)
+    return low, high
+
+
+def drift_lsb(corner, trim):
+    return abs(corner - trim) / LSB
