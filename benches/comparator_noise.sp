@@ -5,13 +5,14 @@ hilweigh_comparator input-referred noise
 
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so this is an estimate. A transient finds the decision instant,
-* where the mean of the latch nodes has fallen 0.5 V below the supply and the
-* cross-coupled PMOS begin to regenerate, and the integration time T from the
-* clock edge to it. The four integrating nodes are then held at their voltages
-* of that instant, so .noise sees the devices biased as they are when the
-* decision is taken. Their noise currents, summed on each side, integrate for
-* T, which is a brick-wall bandwidth of 1/(2T), so the input-referred density
-* is integrated from 1 kHz to 1/(2T).
+* where the mean of the latch nodes has risen to 0.4 V and the cross-coupled
+* NMOS begin to regenerate, and the integration time T from the clock edge to
+* it. The preamplifier's integrating nodes are then held at their voltages of
+* that instant, so .noise sees the input pair and tail biased as they are
+* when the decision is taken. Their noise currents integrate for T, which is
+* a brick-wall bandwidth of 1/(2T), so the input-referred density is
+* integrated from 1 kHz to 1/(2T). The latch's own noise reaches the input
+* divided by the preamplifier's gain (about 11) and is left out.
 
 * =============================================================================
 * Supplies and references
@@ -64,51 +65,38 @@ Cvclk  vclk   0  80f
 * =============================================================================
 
 * The holds are open (1 Tohm) in the transient and closed (1 mohm) for .noise.
-* The sense source gives the difference of the two sides' summed hold
-* currents. The cross-coupled NMOS only move charge between the two nodes of
-* one side, so their noise drops out of the sum.
-Vhdp   hdp    0  0
-Vhdn   hdn    0  0
-Vhlp   hlp    0  0
-Vhln   hln    0  0
-Rhdp   hdp    xdut.drainp  1e12  noisy=0
-Rhdn   hdn    xdut.drainn  1e12  noisy=0
-Rhlp   hlp    xdut.latchp  1e12  noisy=0
-Rhln   hln    xdut.latchn  1e12  noisy=0
-Bsense sense  0  v = 1e3*(i(vhdp) + i(vhlp) - i(vhdn) - i(vhln))
+* The sense source gives the difference of the two sides' hold currents.
+Vhip   hip    0  0
+Vhin   hin    0  0
+Rhip   hip    xdut.integp  1e12  noisy=0
+Rhin   hin    xdut.integn  1e12  noisy=0
+Bsense sense  0  v = 1e3*(i(vhip) - i(vhin))
 
 * =============================================================================
 * Run
 * =============================================================================
 
 .control
-save clk vdda xdut.drainp xdut.drainn xdut.latchp xdut.latchn
+save clk vdda xdut.integp xdut.integn xdut.latchp xdut.latchn
 
 * decision instant
-tran 2p 3n 0 2p
+tran 2p 6n 0 2p
 let supply     = v(vdda)[0]
 let half       = supply/2
-let knee       = supply - 0.5
 let latch_mean = (v(xdut.latchp) + v(xdut.latchn))/2
 meas tran clock_edge when v(clk)=$&half rise=1
-meas tran decision   when latch_mean=$&knee fall=1
-meas tran hold_dp    find v(xdut.drainp) at=$&decision
-meas tran hold_dn    find v(xdut.drainn) at=$&decision
-meas tran hold_lp    find v(xdut.latchp) at=$&decision
-meas tran hold_ln    find v(xdut.latchn) at=$&decision
+meas tran decision   when latch_mean=0.4 rise=1
+meas tran hold_ip    find v(xdut.integp) at=$&decision
+meas tran hold_in    find v(xdut.integn) at=$&decision
 let integration_ps = 1e12*(decision - clock_edge)
 let bandwidth      = 1/(2*(decision - clock_edge))
 print integration_ps
 
 * hold and noise
-alter vhdp dc = $&hold_dp
-alter vhdn dc = $&hold_dn
-alter vhlp dc = $&hold_lp
-alter vhln dc = $&hold_ln
-alter rhdp = 1m
-alter rhdn = 1m
-alter rhlp = 1m
-alter rhln = 1m
+alter vhip dc = $&hold_ip
+alter vhin dc = $&hold_in
+alter rhip = 1m
+alter rhin = 1m
 
 * The held operating point needs more Newton steps than the default at
 * ff_hot, and without them it falls back to a transient one.

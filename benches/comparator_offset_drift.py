@@ -7,6 +7,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hilweigh import ngspice, offset
@@ -14,12 +16,13 @@ from hilweigh import ngspice, offset
 TRIM_VDD  = 1.8
 TRIM_TEMP = 27
 PERIOD    = 35.714e-9                            # s, the 28 MHz decision clock
-SPAN      = 64e-3                                # V, the coarse pass searches +-SPAN
-HALVINGS  = 7                                    # coarse decisions, leaving a 1 mV bracket
-LEVELS    = 21                                   # fine decisions
-FINE      = 0.1e-3                               # V a fine decision, spans +-1 mV about the bracket
+SPAN      = 32e-3                                # V, the coarse pass searches +-SPAN
+HALVINGS  = 8                                    # coarse decisions, leaving a 0.25 mV bracket
+LEVELS    = 9                                    # fine decisions
+FINE      = 0.1e-3                               # V a fine decision, spans +-0.4 mV about the bracket
 SAMPLES   = 20                                   # linearized points a period
-STAIRCASE = offset.Staircase(PERIOD, LEVELS)
+DECISIONS = 1 + HALVINGS + LEVELS                # the first only brings the comparator to its steady state
+STAIRCASE = offset.Staircase(PERIOD, DECISIONS)
 
 DECK = """
 .param period = {period}
@@ -30,35 +33,30 @@ DECK = """
 * Supplies and references
 * -----------------------------------------------------------------------------
 
-Vdda   vdda   0  {{vdd}}
-Vddd   vddd   0  {{vddd}}
-Vssd   vssd   0  0
-Vcm    vcm_s  0  0.9
-Rcm    vcm_s  vcm  10
+Vdda    vdda    0  {{vdd}}
+Vddd    vddd    0  {{vddd}}
+Vssd    vssd    0  0
+Vcm     vcm_s   0  0.9
+Rcm     vcm_s   vcm  10
 
 * -----------------------------------------------------------------------------
 * Clock gate
 * -----------------------------------------------------------------------------
 
-Vclk   clk_s  0  pulse(0 {{vddd}} {{half}} {{edge}} {{edge}} {{half-edge}} {{period}})
-Rclk   clk_s  clk_m  50
-Ven    en_s   0  {{vddd}}
-Ren    en_s   en_i   50
-Xben   en_i   vssd vssd vddd vddd en  sky130_fd_sc_hd__buf_2
-Xgate  clk_m  en   vssd vssd vddd vddd clk  sky130_fd_sc_hd__and2_1
+Vclk    clk_s   0  pulse(0 {{vddd}} {{half}} {{edge}} {{edge}} {{half-edge}} {{period}})
+Rclk    clk_s   clk_m  50
+Ven     en_s    0  {{vddd}}
+Ren     en_s    en_i   50
+Xben    en_i    vssd vssd vddd vddd en  sky130_fd_sc_hd__buf_2
+Xgate   clk_m   en   vssd vssd vddd vddd clk  sky130_fd_sc_hd__and2_1
 
 * -----------------------------------------------------------------------------
 * Input
 * -----------------------------------------------------------------------------
 
-* The input is centre + step*stair. stair counts whole steps from -{middle}
-* upward and changes a quarter period ahead of each clock edge. The control
-* block sets centre and step for each decision or pass.
-Vstair  stair   0  pwl({stair})
-Vstep   step    0  0
-Vcentre centre  0  0
-Bsp     inp_s   0  v = v(vcm) + (v(centre) + v(step)*v(stair))/2
-Bsn     inn_s   0  v = v(vcm) - (v(centre) + v(step)*v(stair))/2
+Vdif    dif     0  0
+Bsp     inp_s   0  v = v(vcm) + v(dif)/2
+Bsn     inn_s   0  v = v(vcm) - v(dif)/2
 Rinp    inp_s   inp  50
 Rinn    inn_s   inn  50
 
@@ -80,82 +78,97 @@ Cdata   data    0  40f
 Cdatan  datan   0  40f
 Cvclk   vclk    0  60f
 
+* The trapezoidal rule left about 0.2 mV of error at the decision instant of
+* the double-tail comparator, with a sign that followed the previous decision,
+* so decisions near the threshold alternated. Gear integration does not.
+.options method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn
 
-* Coarse pass, one decision a run by halving the bracket. Each run starts from
-* the reset operating point and stops just before the clock falls.
-let low  = -{span}
-let high = {span}
-repeat {halvings}
-  let centre = (low + high)/2
-  alter vcentre dc = $&centre
-  tran {tstep} {tdecided}
-  let last = length(time) - 1
-  let decided = v(outp)[last] gt v(outn)[last]
-  echo probe $&centre $&decided
-  if decided
-    let high = centre
-  else
-    let low = centre
-  end
+* One transient, stopped after every decision to set the input of the next.
+* Each decision thus follows the one before at the clock rate, as in a
+* conversion. A fresh operating point for each probe left floating nodes at
+* their DC values and moved the threshold by up to 0.8 mV at ss_cold.
+let k = 0
+while k < {last}
+  let stop_time = (k + {decided_phase})*{period}
+  stop when time = $&stop_time
+  let k = k + 1
 end
-let centre = (low + high)/2
-print centre
 
-* fine pass
-alter vcentre dc = $&centre
-alter vstep dc = {fine}
+* Decision 0, well below the range's middle, settles the comparator.
+* Decisions 1 to {halvings} halve the bracket, and the rest step through it in
+* fine steps.
+let low   = -{span}
+let high  = {span}
+let input = -{span}/2
+alter vdif dc = $&input
 tran {tstep} {tstop}
+let k = 0
+while k < {last}
+  let final   = length(time) - 1
+  let decided = v(outp)[final] gt v(outn)[final]
+  if k ge 1
+    if k le {halvings}
+      if decided
+        let high = input
+      else
+        let low = input
+      end
+    end
+  end
+  if k lt {halvings}
+    let input = (low + high)/2
+  else
+    let input = (low + high)/2 + (k - {halvings} - {half_levels})*{fine}
+  end
+  alter vdif dc = $&input
+  resume
+  let k = k + 1
+end
 linearize v(inp) v(inn) v(outp) v(outn)
-wrdata fine.txt v(inp) v(inn) v(outp) v(outn)
+wrdata search.txt v(inp) v(inn) v(outp) v(outn)
 .endc
 """
 
 
-def stair():
-    points = []
-    for k in range(LEVELS):
-        level = k - (LEVELS - 1) / 2
-        change = (k + 0.25) * PERIOD
-        if k:
-            points += [f"{change:.6e}", f"{level - 1:g}", f"{change + 200e-12:.6e}", f"{level:g}"]
-        else:
-            points += ["0", f"{level:g}"]
-    return " ".join(points)
-
-
 def deck_body():
-    return DECK.format(period=PERIOD, middle=(LEVELS - 1) // 2, stair=stair(), span=SPAN, halvings=HALVINGS,
-                       fine=FINE, tstep=f"{PERIOD / SAMPLES:.6e}", tstop=f"{LEVELS * PERIOD:.6e}",
-                       tdecided=f"{STAIRCASE.decided_phase * PERIOD:.6e}")
+    return DECK.format(period=PERIOD, last=DECISIONS - 1, decided_phase=STAIRCASE.decided_phase, halvings=HALVINGS,
+                       span=SPAN, half_levels=(LEVELS - 1) // 2, fine=FINE, tstep=f"{PERIOD / SAMPLES:.6e}",
+                       tstop=f"{DECISIONS * PERIOD:.6e}")
 
 
 def search(condition, name, vdd=None, temp=None):
-    """Offset (V, referred to inp - inn) of this sample at one condition, by a coarse and a fine pass."""
+    """Offset (V, referred to inp - inn) of this sample at one condition and the chatter of its fine pass."""
     folder = condition.folder / name
-    log = ngspice.run(folder, f"comparator offset search, {name}", deck_body(), condition, vdd, temp)
-    low, high = offset.bracket(offset.probes(log), SPAN, HALVINGS)
-    centre = ngspice.measures(log, ["centre"])["centre"]
-    if abs(centre - (low + high) / 2) > 1e-3 * FINE:
-        raise offset.OffsetError(f"{name}: the fine pass is centred at {centre * 1e3:+.4f} mV, "
-                                 f"not the middle of the coarse bracket {low * 1e3:+.3f} to {high * 1e3:+.3f} mV")
-    return offset.transition(*offset.decisions(offset.read_wrdata(folder / "fine.txt"), STAIRCASE))
+    ngspice.run(folder, f"comparator offset search, {name}", deck_body(), condition, vdd, temp)
+    inputs, decided = offset.decisions(offset.read_wrdata(folder / "search.txt"), STAIRCASE)
+
+    coarse = slice(1, 1 + HALVINGS)
+    fine = slice(1 + HALVINGS, None)
+    low, high = offset.bracket(list(zip(inputs[coarse], decided[coarse])), SPAN, HALVINGS)
+    expected = (low + high) / 2 + FINE * (np.arange(LEVELS) - (LEVELS - 1) // 2)
+    if np.max(np.abs(inputs[fine] - expected)) > 0.05 * FINE:
+        raise offset.OffsetError(f"{name}: the fine pass is not centred on the coarse bracket "
+                                 f"{low * 1e3:+.3f} to {high * 1e3:+.3f} mV")
+    return offset.transition(inputs[fine], decided[fine]), offset.chatter(inputs[fine], decided[fine])
 
 
 def main():
     condition = ngspice.Condition.from_environment()
 
-    trim = search(condition, "trim", TRIM_VDD, TRIM_TEMP)
-    corner = search(condition, "corner")
+    trim, trim_chatter = search(condition, "trim", TRIM_VDD, TRIM_TEMP)
+    corner, corner_chatter = search(condition, "corner")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset_trim_mv = {trim * 1e3:.4f}")
     print(f"offset_corner_mv = {corner * 1e3:.4f}")
     print(f"drift_mv = {(corner - trim) * 1e3:.4f}")
     print(f"drift_lsb = {offset.drift_lsb(corner, trim):.4f}")
+    print(f"chatter_mv = {max(trim_chatter, corner_chatter) * 1e3:.4f}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.2f}")
 
 

@@ -87,10 +87,17 @@ Cvclk  vclk   0  80f
 save clk inp inn outp outn valid vdda vdda#branch
 tran 5p 290n 0 10p
 let p_vdda = -v(vdda)*i(vdda)
+let i_vdda = -i(vdda)
 meas tran p_avg avg p_vdda from=35.714n to=285.714n
+
+* Idle current from the transient, with the comparator clock still gated
+* low after the operating point. A DC solution can leave a latch
+* metastable, so the operating point alone would not show it.
+meas tran idle_avg avg i_vdda from=2n to=17n
+let idle_na = idle_avg*1e9
 let energy_pj = p_avg*35.714n*1e12
 let power_uw  = energy_pj*24e6*1e-6
-print energy_pj power_uw
+print energy_pj power_uw idle_na
 set wr_singlescale
 set wr_vecnames
 wrdata comparator_sequence.txt v(clk) v(inp,inn) v(outp) v(outn) v(valid) v(vdda)

@@ -3,7 +3,6 @@
 # =============================================================================
 
 from dataclasses import dataclass
-import re
 
 import numpy as np
 
@@ -84,53 +83,52 @@ def decisions(record, staircase):
     return inputs, (outp > outn).astype(int)
 
 
-def transition(inputs, decided):
-    """The input where decisions turn from 0 to 1, midway between the last 0 and the first 1."""
+def transition(inputs, decided, band=0.3e-3):
+    """The input where as many decisions lie below as above, midway between two levels.
+
+    Near the threshold, decisions may turn back and forth over at most band
+    (V), which is the numerical noise of the simulation. The input where the
+    count of zeros ends is then the equal-count point."""
     inputs = np.asarray(inputs, dtype=float)
     decided = np.asarray(decided, dtype=int)
     if inputs.size < 2 or inputs.shape != decided.shape:
         raise OffsetError("inputs and decisions must be records of equal length, two or more")
     if np.any(np.diff(inputs) <= 0):
         raise OffsetError("the staircase must rise")
-    if not np.any(decided == 1):
-        raise OffsetError(f"no decision was 1 up to {inputs[-1] * 1e3:+.3f} mV, the offset is above the range")
-    if not np.any(decided == 0):
-        raise OffsetError(f"no decision was 0 down to {inputs[0] * 1e3:+.3f} mV, the offset is below the range")
+    if decided[-1] != 1:
+        raise OffsetError(f"decision at {inputs[-1] * 1e3:+.3f} mV was 0, the offset is above the range")
+    if decided[0] != 0:
+        raise OffsetError(f"decision at {inputs[0] * 1e3:+.3f} mV was 1, the offset is below the range")
     first_one = int(np.argmax(decided == 1))
-    if np.any(decided[first_one:] == 0):
-        raise OffsetError(f"decisions {''.join(map(str, decided))} turn more than once")
-    return 0.5 * (inputs[first_one - 1] + inputs[first_one])
+    last_zero = int(decided.size - 1 - np.argmax(decided[::-1] == 0))
+    if last_zero > first_one and inputs[last_zero] - inputs[first_one] > band:
+        raise OffsetError(f"decisions {''.join(map(str, decided))} turn more than once over "
+                          f"{(inputs[last_zero] - inputs[first_one]) * 1e3:.3f} mV")
+    zeros = int(np.sum(decided == 0))
+    return 0.5 * (inputs[zeros - 1] + inputs[zeros])
+
+
+def chatter(inputs, decided):
+    """Span (V) of the inputs over which decisions turn back and forth, zero for a clean step."""
+    inputs = np.asarray(inputs, dtype=float)
+    decided = np.asarray(decided, dtype=int)
+    first_one = int(np.argmax(decided == 1))
+    last_zero = int(decided.size - 1 - np.argmax(decided[::-1] == 0))
+    return max(0.0, inputs[last_zero] - inputs[first_one])
 
 
 # =============================================================================
 # Coarse bracket
 # =============================================================================
 
-def probes(log):
-    """(input, decision) of each coarse decision, from the deck's "probe INPUT DECISION" lines."""
-    found = []
-    for line in log.splitlines():
-        if not line.startswith("probe"):
-            continue
-        words = line.split()
-        try:
-            value, decided = float(words[1]), float(words[2])
-        except (IndexError, ValueError):
-            raise OffsetError(f"unparsed probe line: {line!r}") from None
-        if decided not in (0.0, 1.0) or len(words) != 3:
-            raise OffsetError(f"unparsed probe line: {line!r}")
-        found.append((value, int(decided)))
-    return found
-
-
-def bracket(found, span, halvings):
-    """The bracket that the coarse decisions leave, each checked to probe the middle of the one before."""
+def bracket(found, span, halvings, tolerance=10e-6):
+    """The bracket that the coarse (input, decision) pairs leave, each checked to probe the middle of the one before."""
     if len(found) != halvings:
         raise OffsetError(f"{len(found)} coarse decisions, {halvings} expected")
     low, high = -span, span
     for value, decided in found:
         middle = (low + high) / 2
-        if abs(value - middle) > 1e-6 * span:
+        if abs(value - middle) > tolerance:
             raise OffsetError(f"coarse decision at {value * 1e3:+.4f} mV, the bracket's middle is {middle * 1e3:+.4f} mV")
         low, high = (low, middle) if decided else (middle, high)
     return low, high

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from hilweigh.offset import COLUMNS, LSB, OffsetError, Staircase, bracket, decisions, drift_lsb, probes, read_wrdata, \
+from hilweigh.offset import COLUMNS, LSB, OffsetError, Staircase, bracket, chatter, decisions, drift_lsb, read_wrdata, \
     transition
 
 VDD      = 1.8
@@ -55,6 +55,21 @@ def test_offset_from_file(tmp_path):
     assert found == pytest.approx(-7.05e-3, abs=1e-9)
 
 
+@pytest.mark.parametrize("decided, middle, span", [
+    ([0, 0, 1, 0, 1, 1], 2.5, 1),
+    ([0, 0, 0, 1, 0, 1], 3.5, 1),
+    ([0, 1, 0, 1, 0, 1], 2.5, 3),
+])
+def test_narrow_chatter_gives_the_equal_count_point(decided, middle, span):
+    inputs = -1e-3 + np.arange(6) * STEP
+    assert transition(inputs, decided) == pytest.approx(-1e-3 + middle * STEP)
+    assert chatter(inputs, decided) == pytest.approx(span * STEP)
+
+
+def test_clean_step_has_no_chatter():
+    assert chatter(np.arange(4) * STEP, [0, 0, 1, 1]) == 0
+
+
 def test_drift_is_one_lsb_either_way():
     assert LSB == pytest.approx(1.953125e-3)
     assert drift_lsb(3.0e-3, 3.0e-3 + LSB) == pytest.approx(1.0)
@@ -69,17 +84,12 @@ def test_bracket_follows_the_decisions():
     assert bracket(negative, 64e-3, 7) == pytest.approx((-26e-3, -25e-3))
 
 
-def test_probes_are_read_from_the_log():
-    log = "centre 0\nprobe 0 0\nnoise\nprobe 0.032 1\nprobe -1.6e-02 1\n"
-    assert probes(log) == [(0.0, 0), (0.032, 1), (-0.016, 1)]
-
-
 # =============================================================================
 # Bad input
 # =============================================================================
 
 def test_inverted_outputs_fail():
-    with pytest.raises(OffsetError, match="more than once|below|above"):
+    with pytest.raises(OffsetError, match="range"):
         transition(*decisions(record(2.5e-3, 2.07e-3, inverted=True), STAIRS))
 
 
@@ -90,10 +100,10 @@ def test_offset_outside_the_window_fails():
         transition(*decisions(record(0.0, -5e-3), STAIRS))
 
 
-def test_decisions_that_turn_twice_fail():
-    inputs = np.arange(6) * STEP
+def test_decisions_that_turn_over_a_wide_span_fail():
+    inputs = np.arange(8) * STEP
     with pytest.raises(OffsetError, match="more than once"):
-        transition(inputs, [0, 0, 1, 0, 1, 1])
+        transition(inputs, [0, 1, 0, 0, 0, 0, 1, 1])
 
 
 def test_unresolved_decision_fails():
@@ -135,9 +145,3 @@ def test_missing_column_fails(tmp_path):
 def test_bad_bracket_fails(found, words):
     with pytest.raises(OffsetError, match=words):
         bracket(found, 64e-3, 7)
-
-
-@pytest.mark.parametrize("line", ["probe 0 2.66895E-06", "probe 0.01", "probe x 1", "probe 0 1 7"])
-def test_garbled_probe_fails(line):
-    with pytest.raises(OffsetError, match="unparsed"):
-        probes(line + "\n")
