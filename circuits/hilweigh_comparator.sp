@@ -14,8 +14,8 @@
 * The top plates float during a conversion, so the input pair stays narrow
 * (each um of width kicks charge into them) and gains its match from length.
 Xtail1  tail    clk     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak, low overdrive on the pair for gain
-Xinp    integp  inp     tail    vssa  sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for match and gm/I, narrow against kickback
-Xinn    integn  inn     tail    vssa  sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for match and gm/I, narrow against kickback
+Xinp    integp  inp     tail    vssa  sky130_fd_pr__nfet_01v8 w=3   l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ long for match and gm/I, narrow against kickback
+Xinn    integn  inn     tail    vssa  sky130_fd_pr__nfet_01v8 w=3   l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ long for match and gm/I, narrow against kickback
 Xrip    integp  clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ precharge well inside the half period
 Xrin    integn  clk     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ precharge well inside the half period
 
