@@ -87,6 +87,71 @@ Gain of the sampler missing from the model
    at nine inputs from -1.05 V to +1.05 V), and dc_error at tt is 0.10 LSB with
    the model agreeing on all eight codes.
 
+Offset drift of the first cut
+   The offset of each mismatch sample is trimmed at 1.8 V and 27 C, so what
+   the DC error sees is its drift to the corner. The first-cut StrongARM was
+   measured with the comparator_offset_drift bench (20 samples a corner,
+   schematic): an offset of 8.14 mV rms at the trim condition and a worst drift
+   of 0.640 LSB at ss_hot (1 sample of 20 over 0.6 LSB), 0.128 LSB at ss_cold
+   and 0.717 LSB at ff_hot (2 samples over). The estimate that the redesign was
+   started from, 3.8 LSB at ss_cold, is not borne out by this bench, which
+   searches each offset to 0.1 mV with one stopped transient at the 28 MHz
+   clock. The first cut still misses the row at ss_hot and ff_hot.
+
+Double-tail comparator
+   The StrongARM was replaced by a dynamic preamplifier with a separate latch
+   (double tail), so that the latch's offset is divided by the preamplifier's
+   gain of about 11. Each attempt was measured with comparator_offset_drift
+   (worst of 20 samples and rms, schematic):
+
+   1. First double tail: the PMOS cross pair dominated the drift, its share of
+      the input-referred offset rising from 0.14 at the trim condition to 0.22
+      at ss_cold. 1.02 LSB at ss_cold on 2 samples, 0.51 LSB at ff_hot with one
+      sample unmeasured.
+   2. Weak PMOS latch pairs (1/1 um, then 0.42/1 um): the PMOS share stayed at
+      0.15 to 0.27, and decisions took over 10 ns at ss_cold. Rejected.
+   3. A stronger second tail (4/0.15 um), PMOS pairs of 2/0.3 um, latch inputs
+      of 6/0.5 um and a weak first tail (1/0.5 um): 0.230, 0.128 and 0.051 LSB
+      at ss_hot, ss_cold and ff_hot, but 0.244 mV of kickback at ss_cold on
+      floating top plates, above the first cut's 0.214 mV
+      (comparator_floating).
+   4. The input pair narrowed from 4 to 3 um at l = 0.5 um (kept): 0.205 LSB
+      (0.195 mV rms) at ss_hot, 0.102 LSB at ss_cold and 0.051 LSB at ff_hot,
+      with an offset of 4.78 mV rms at the trim condition. Kickback is
+      0.206 mV at ss_cold and 0.102 mV at ff_hot, against 0.214 and 0.609 mV
+      for the first cut.
+
+   Clock to valid at ss_cold rose from 1.05 to 2.84 ns (comparator_sequence),
+   within the 5 ns of the timing budget. The comparator takes 0.946 pJ a
+   decision at tt (26.5 uW at 28 MHz) against 0.336 pJ, within the plan's
+   30 uW. The .noise estimate at ss_hot fell to 0.388 mV rms. It covers the
+   preamplifier with its integrating nodes held at their transient values at
+   the decision instant, and leaves out the latch's noise, which is divided by
+   the preamplifier's gain.
+
+Trapezoidal error in the offset search
+   At reltol 1e-4 the trapezoidal rule left about 0.2 mV of error that followed
+   the previous decision, so the search's decisions alternated near the
+   threshold. The drift and floating-input decks use gear integration, and a
+   run at reltol 1e-5 gave the same offsets.
+
+Floating nodes at a fresh operating point
+   Starting each probe of the offset search from its own operating point left
+   the two tails at their DC values and moved the threshold by up to 0.8 mV at
+   ss_cold. Each search is now one transient, stopped after each decision to
+   set the next input, with one warm-up decision.
+
+SR latch without a state in reset
+   At the converter's operating point the NAND latch sat metastable with about
+   10 uA in each gate, so the macro drew 38 uW in reset against 16 uW
+   converting (sine_tt at tt). The qb gate now has a third input from the
+   comparator clock, so q is low and qb high whenever the clock is low. q and
+   qb hold a decision from valid to the clock's fall, and nothing in the core
+   reads them. The comparator's own bench could not reproduce the metastable
+   state of the first cut, so its idle-current row does not tell the two
+   designs apart. The idle power of the whole macro in reset is read from
+   sine_tt at tt over one clock period before release (idle_power_uw).
+
 1.3  Sampler
 ------------
 
