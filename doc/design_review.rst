@@ -43,7 +43,9 @@ not covered yet, and signoff/pending lists them.
        sequencer is the buffered ``outp``), and valid is delayed behind the pair.
      - Rows ``comparator_sequence`` and ``comparator_data_lead`` (bench
        comparator_sequence, ss_cold and ff_hot). The planted fault
-       comparator_outputs_crossed must fail the first.
+       comparator_outputs_crossed must fail the first. Row
+       ``comparator_floating_input`` (bench comparator_floating) repeats 0.5 mV
+       decisions of either sign on floating top plates after large moves.
    * - R3
      - vcm switches sized for tracking left C11 4.8 to 7.5 LSB from its final
        value at 17.8 ns at ss_cold.
@@ -141,7 +143,10 @@ not covered yet, and signoff/pending lists them.
      - A dynamic preamplifier ahead of the latch and an input pair with little
        drift. DC split restated with 0.6 LSB for the drift.
      - Row ``comparator_offset_drift`` (20 samples at ss_hot, ss_cold and
-       ff_hot). The model's DC error over 20 samples waits for the model.
+       ff_hot). The same bench measured the first cut at 0.64, 0.13 and
+       0.72 LSB (ss_hot, ss_cold, ff_hot), lower than the finding's estimate
+       but still over 0.6 LSB at two corners. The model's DC error over 20
+       samples waits for the model.
    * - R15
      - A DAC configuration of kind analog that listed the driver, comparator or
        sampler would fail its settling row for want of their layouts.
