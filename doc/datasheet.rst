@@ -18,12 +18,13 @@ incomplete settling.
 
 The input is sampled on the DAC's top plates through bootstrapped switches.
 Bottom plates start at vcm, and each decision moves one capacitor of each side
-in opposite directions, so the StrongARM comparator sees a constant common
+in opposite directions, so the comparator sees a constant common
 mode of 0.9 V. A conversion takes fourteen cycles of a 28 MHz clock.
 
-This is a first cut. Every analog block is a schematic with estimated wire
-loads, the DAC is not drawn yet, and the sequencer does not yet hold the
-accumulator or the trim pins (section 4).
+The DAC array with its switches is drawn and extracted, and every converter
+run simulates its extraction. The sampler, the DAC's driver and the comparator
+are schematics with estimated wire loads, and the sequencer does not yet hold
+the accumulator or the trim pins (section 4).
 
 2  Pins
 =======
@@ -116,9 +117,12 @@ hilweigh/trim.py, and the benches use the same function.
 5  Characteristics
 ==================
 
-The figures of this cut are listed in section 4 of the README, each with the
-run that made it. They come from schematics and from an ideal quantizer model,
-and none yet from an extracted layout.
+The figures are listed in section 4 of the README, each with the run that
+made it and whether it comes from the schematic, the extracted DAC or the
+model. The model is still an ideal quantizer fed by block runs of the core.
+
+The drawn DAC is shown in doc/figures/hilweigh_cdac_layout.png, drawn by
+tools/layout_png.py from the GDS that `make layout` writes.
 
 The spectrum of the 64-sample sine converted on transistors at tt is shown in
 doc/figures/sine_tt_spectrum.png, and the DC error of the eight points at each
