@@ -39,7 +39,7 @@ not covered yet, and signoff/pending lists them.
      - A decision register clocked by valid that took the SR latch output stored
        the previous decision after a 1-0 change.
      - high
-     - The register takes its data from the StrongARM output pair (``data`` of the
+     - The register takes its data from the comparator's output pair (``data`` of the
        sequencer is the buffered ``outp``), and valid is delayed behind the pair.
      - Rows ``comparator_sequence`` and ``comparator_data_lead`` (bench
        comparator_sequence, ss_cold and ff_hot). The planted fault

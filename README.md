@@ -24,10 +24,10 @@ datasheet is doc/datasheet.rst.
 ```
  vinp ──┤ hilweigh_sampler ├── topp ──┬── hilweigh_cdac (P: MSB array | bridge | LSB array) ──┐
  vinn ──┤  (bootstrapped)  ├── topn ──┼── hilweigh_cdac (N: mirror)                           │
-              ▲ track                 └── hilweigh_comparator (StrongARM, SR latch) ── outp, valid
+              ▲ track                 └── hilweigh_comparator (double tail, SR latch) ── outp, valid
               │                                    ▲ clk_cmp = clk AND compare_enable
  clk ── clock buffer ── hilweigh_sequencer (SystemVerilog)
-                          track, compare_enable, dp[11:1], dn[11:1] ──► hilweigh_cdac
+                          track, compare_enable, dp[11:1], dn[11:1] ──► hilweigh_cdac_driver ──► hilweigh_cdac
                           decisions[11:0], done
  vrefp 1.5 V, vcm 0.9 V, vrefn 0.3 V ──► hilweigh_cdac bottom-plate switches
 ```
@@ -39,7 +39,7 @@ The files are listed in the next table.
 | circuits/hilweigh_sampler.sp | Bootstrapped differential sampling switch |
 | circuits/hilweigh_cdac.sp | Split DAC, 129 MIM units a side, bottom-plate switches and LSB-node resets (the drawn cell) |
 | circuits/hilweigh_cdac_driver.sp | Break-before-make drivers of the eleven moves |
-| circuits/hilweigh_comparator.sp | StrongARM comparator, SR latch and valid |
+| circuits/hilweigh_comparator.sp | Double-tail comparator (dynamic preamplifier and latch), SR latch and valid |
 | circuits/hilweigh_core.sp | The four leaves, clock buffer, clock gate and kit buffers (level above, never a listed cell) |
 | layout/hilweigh_cdac.tcl | Magic script that draws hilweigh_cdac from the kit's generators |
 | rtl/hilweigh_sequencer.sv | Conversion sequencer |
