@@ -267,6 +267,29 @@ Ideal wire estimates refused by LVS
 1.8  Converter runs with the split driver
 -----------------------------------------
 
+DC error one code off at the hot corners
+   With the first-cut comparator, dc_error gave 1.10 LSB at ss_hot and ff_hot
+   and the model differed by one code, because the inputs sit 0.1 LSB from code
+   centres and a code tells the error only to 1 LSB. The bench now prints the
+   unrounded accumulated value and the decisions of each point. A scratch run
+   at ss_hot (schematic DAC with the split driver, first-cut comparator) showed
+   no gain drift: the DAC steps at the trim condition and at ss_hot agreed
+   within 0.01 %, and the sampler's gain was 0.99484 against 0.99483. The
+   transistors differed from the model only in the binary tail. At four of the
+   eight points one of decisions 4 to 0 came out the other way, where the
+   residue the model predicts was within about 0.1 LSB of the threshold, and
+   the tail has no redundancy to take it back, so the unrounded value moved by
+   0.62 to 0.69 LSB (64.625 against 63.938 LSB at -0.8752 V). The sign of the
+   move changed from point to point, so no constant comparator offset in the
+   model would have matched it. The double-tail comparator kicks far less
+   charge into the floating top plates (0.102 against 0.609 mV at ff_hot), and
+   the CI run of commit 3553db8 on the extracted DAC gave 0.102 LSB of DC error
+   and no code difference from the model at every corner. The unrounded values
+   still differ by up to 0.69 LSB at some points (704.188 against 703.562 LSB
+   at +0.3748 V at tt), so the tail decisions near their threshold remain, and
+   the model's comparator offset, noise and settling residue are left to the
+   real-number model.
+
 reltol of the converter runs
    The converter runs set reltol to 1e-3 against the configuration's 1e-4. The
    eight DC points at ss_hot were run at both (schematic DAC with the split
