@@ -73,53 +73,71 @@ make crossed  # each block's shortest bench at the crossed corners, outside CI (
 
 ## 4 Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of commit 09bfd04 (8 cores), which ended in SIGNOFF OPEN. Every analog block
-is a schematic with estimated wire loads, the sequencer is its RTL in
-co-simulation, and no figure comes from an extracted layout yet. The model
-in this cut is an ideal quantizer whose DAC steps and sampler transfer come
-from block runs of the core at the same corner.
+The figures below come from the `signoff run` of both configurations in
+`.ci/run` on a clean clone of commit 3553db8 (8 cores), which ended in
+SIGNOFF OPEN for signoff/hilweigh.toml and SIGNOFF PASS for
+signoff/hilweigh_cdac.toml. In every converter bench and in the settling bench
+the DAC is its extraction (build/layout/hilweigh_cdac.gds through Magic), while
+the sampler, the DAC's driver and the comparator are schematics with estimated
+wire loads. The sequencer is its RTL in co-simulation. The model in this cut is
+an ideal quantizer whose DAC steps and sampler transfer come from block runs of
+the core at the same corner.
 
 | Row | Limit | Figure | Worst corner | Run | Source |
 |---|---|---|---|---|---|
-| DC error after trim, eight points | at most 2 LSB | 1.10 LSB | ss_hot (0.10 at tt, ss_cold) | dc_error, every corner | schematic |
-| Model against transistors, eight codes | at most 1 LSB | 1 LSB | ss_hot, ff_hot (0 at tt, ss_cold) | dc_error, every corner | schematic and model |
-| SNDR of a 64-sample sine after trim | at least 55 dB | 57.8 dB | tt | sine_tt | schematic |
-| Analog power, 2 MS/s | at most 150 uW | 16.0 uW | tt | sine_tt | schematic |
-| DAC settling to 0.25 LSB, C11 | at most 17.8 ns | 6.95 ns | ss_cold | settling | schematic |
-| DAC settling to 0.25 LSB, C7 | at most 17.8 ns | 3.65 ns | ss_cold | settling | schematic |
-| Comparator noise, .noise estimate | at most 0.6 mV | 0.525 mV | ss_hot | comparator_noise | schematic |
-| Comparator clock to valid, 0.5 mV | at most 5 ns | 1.05 ns | ss_cold | comparator_sequence | schematic |
+| DC error after trim, eight points | at most 2 LSB | 0.102 LSB | all four corners alike | dc_error, every corner | extracted DAC |
+| Model against transistors, eight codes | at most 1 LSB | 0 LSB | all four corners alike | dc_error, every corner | extracted DAC and model |
+| SNDR of a 64-sample sine after trim | at least 55 dB | 59.1 dB | tt | sine_tt | extracted DAC |
+| Analog power, 2 MS/s | at most 150 uW | 33.1 uW | tt | sine_tt | extracted DAC |
+| Analog power in reset, clock running (reported) | none | 1.71 uW | tt | sine_tt | extracted DAC |
+| DAC settling to 0.25 LSB, C11 | at most 17.8 ns | 8.54 ns | ss_cold | settling | extracted DAC |
+| DAC settling to 0.25 LSB, C7 | at most 17.8 ns | 5.69 ns | ss_cold | settling | extracted DAC |
+| Drawn DAC alone, C11 settling | at most 17.8 ns | 8.54 ns | ss_cold | cdac_settling (hilweigh_cdac.toml) | extracted DAC |
+| LSB bottom-plate coupling to topp and topn | at most 0.05 fF | 0 fF | every pair | cdac_coupling (hilweigh_cdac.toml) | extracted DAC |
+| Comparator noise, .noise estimate | at most 0.6 mV | 0.388 mV | ss_hot | comparator_noise | schematic |
+| Comparator clock to valid, 0.5 mV | at most 5 ns | 2.84 ns | ss_cold | comparator_sequence | schematic |
 | Comparator 1-0-1 decisions stored wrongly | 0 | 0 | ss_cold, ff_hot | comparator_sequence | schematic |
-| Output pair ahead of valid | at least 0 ps | 158 ps | ff_hot | comparator_sequence | schematic |
-| Sampling switch THD | at most -66 dBc | -85.6 dBc | ss_hot | switch_thd | schematic |
-| Boosted drive at the first sample after power-up | at most 2 % | 0.14 % | ss_cold | startup, every corner | schematic |
-| Largest voltage across a sampler device | at most 1.98 V | 2.28 V, missed | ff_hot | sampler_stress | schematic |
-| DC error at 3 MS/s (stretch) | at most 2 LSB | 0.10 LSB | tt | dc_3msps | schematic |
+| Output pair ahead of valid | at least 0 ps | 158 ps | ff_hot (317 ps at ss_cold) | comparator_sequence | schematic |
+| Comparator current with its clock low | at most 1000 nA | 342 nA | ff_hot (1.5 nA at tt) | comparator_sequence | schematic |
+| Wrong decisions at 0.5 mV on floating top plates | 0 | 0 | ss_cold, ff_hot | comparator_floating | schematic |
+| Comparator offset drift from the trim condition, 20 samples | at most 0.6 LSB | 0.205 LSB | ss_hot | comparator_offset_drift | schematic |
+| Sampling switch THD | at most -66 dBc | -85.0 dBc | ss_hot | switch_thd | schematic, extracted DAC as load |
+| Boosted drive at the first sample after power-up | at most 2 % | 0.16 % | ss_cold | startup, every corner | extracted DAC |
+| Largest voltage across a sampler device | at most 1.98 V | 2.033 V, missed | ff_hot | sampler_stress | schematic |
+| The same at slow process, -40 C and 1.98 V | at most 1.98 V | 2.059 V, missed | ss_cold at 1.98 V | sampler_stress | schematic |
+| DC error at 3 MS/s (stretch) | at most 2 LSB | 0.102 LSB | tt | dc_3msps | extracted DAC |
+| MIM unit sigma over mean, 30 samples (reported) | none | 0.250 % | tt | mim_unit | schematic |
 
-The rows of the real-number model, the sequencer's own benches and flow, the
-unit-cell Monte Carlo run and the drawn DAC are not built yet and are not
-measured. The comparator noise is an estimate from .noise at the decision
-instant, because ngspice has no periodic noise analysis.
+The drawn DAC (doc/figures/hilweigh_cdac_layout.png) is 161.5 um by 158.2 um,
+25,551 um2, with zero DRC errors in KLayout and Magic and an LVS match of 330
+devices and 63 ports in netgen. Its extraction holds 1,599 fF of wiring. The
+planted faults comparator_outputs_crossed and dummy_on_top_plate were both
+caught. The rows of the real-number model, the sequencer's own benches and
+flow are not built yet and are not measured. The comparator noise is an
+estimate from .noise at the decision instant, because ngspice has no periodic
+noise analysis, and it covers the preamplifier alone.
 
-The wall time of each bench in that run is listed in the next table. All
-benches ran side by side on 8 cores, and the times include waiting for a run
-slot. The whole `signoff run` took 31.6 minutes and `.ci/run` 32.6 minutes.
+The CPU time of each command bench, as it printed it, is listed in the next
+table. The converter benches took 222 CPU minutes against their budget of 240.
+A conversion took 1.6 CPU minutes inside a sine segment and 2.0 to 2.4 CPU
+minutes as a one-conversion DC point, which includes reset and the operating
+point.
 
-| Bench | Corner | Minutes |
+| Bench | Corner | CPU minutes |
 |---|---|---|
-| sine_tt | tt | 31.6 |
-| dc_error | tt, ss_hot, ss_cold, ff_hot | 11.2, 16.9, 18.5, 4.5 |
-| dc_3msps | tt | 5.9 |
-| startup | tt, ss_hot, ss_cold, ff_hot | 11.5, 9.5, 9.6, 3.8 |
-| switch_thd | ss_hot | 6.6 |
-| sampler_stress | ff_hot | 2.2 |
-| settling | ss_cold | 1.9 |
-| comparator_sequence | ss_cold, ff_hot | 0.8, 0.8 |
-| comparator_noise | ss_hot | 0.1 |
+| sine_tt | tt | 109.6 |
+| dc_error | tt, ss_hot, ss_cold, ff_hot | 18.7, 18.5, 21.9, 19.1 |
+| dc_3msps | tt | 17.3 |
+| startup | tt, ss_hot, ss_cold, ff_hot | 4.4, 4.0, 4.5, 4.1 |
+| comparator_offset_drift | 20 samples at ss_hot, ss_cold and ff_hot | 14.3 |
 
-The converter benches need about 220 CPU minutes. On a machine with 2 cores
-`.ci/run` is expected to take about two hours, which is the limit of a CI run.
+signoff runs the plain decks itself and the project does not measure their CPU
+time. Their wall times, from the run folders, were 2.5 minutes for switch_thd,
+4.6 for settling and 0.4 to 0.9 for the comparator decks and sampler_stress.
+The spec check of signoff/hilweigh_cdac.toml (cdac_settling and cdac_coupling)
+took 2.8 minutes. The whole `.ci/run` took 39.3 minutes of
+wall time and 252 CPU minutes, above the 30 minutes that CI aims at, because
+the converter benches alone need 28 minutes of 8 cores.
 
 ## 5 Open items
 
