@@ -398,3 +398,47 @@ Sampler terminal voltage at slow process, 1.98 V and -40 C
 
    What remains is the same ringing of the track edge as at ff_hot. The row
    stays unmet on the pending list with 2.060 V.
+
+3  Crossed corners
+==================
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges by `make -j3 crossed` (runs/crossed.toml, which adds
+these corners to the macro's configuration) on commit 3553db8 with the
+extracted DAC. The crossings are slow process at 1.98 V and -40 C, fast process
+at 1.62 V and both 85 C and -40 C, sf and fs at 1.62 V and both temperatures,
+slow process with res and cap low (1.62 V, 85 C), and fast process with res and
+cap high (1.98 V, 85 C). The results are listed in the next table.
+
+=================  ==================  ==============  ================  ================
+Crossing           sampler_stress (V)  settling C11    clock to valid    1-0-1 errors,
+                                       (ns)            (ns)              0.5 mV on
+                                                                         floating plates
+=================  ==================  ==============  ================  ================
+ss, 1.98 V, -40 C  2.059, missed       10.96           2.55              0
+ff, 1.62 V, 85 C   1.781               5.07            2.19              0
+ff, 1.62 V, -40 C  1.854               4.57            2.06              0
+sf, 1.62 V, -40 C  1.879               10.12           2.31              0
+sf, 1.62 V, 85 C   1.824               3.71            2.35              0
+fs, 1.62 V, -40 C  1.904               5.83            2.60              0
+fs, 1.62 V, 85 C   1.827               7.26            2.71              0
+ss, passives low   1.831               6.78            2.91              0
+ff, passives high  2.037, missed       5.40            2.12              0
+=================  ==================  ==============  ================  ================
+
+The comparator column comes from comparator_sequence, whose 1-0-1 sequence is
+driven through 50 ohm. The floating-input bench was not run at the crossings.
+Settling at slow process, 1.98 V and -40 C (10.96 ns) is slower than at ss_cold
+(8.54 ns), because the vcm switches' lvt PMOS sit in wells at vdda and see
+more body effect at the higher supply. It stays within 17.8 ns.
+
+The sampler failed at the two crossings with a 1.98 V supply. Slow process at
+1.98 V and -40 C first gave 2.0657 V from the floating cascode node, which was
+mended (section 2) and is kept as the row sampler_terminal_voltage_high_supply
+at ss_cold with vdd and vddd at 1.98 V. Fast process with res and cap high
+gives 2.037 V from the same ringing of the track edge as ff_hot, and is covered
+by that pending row. The comparator's idle-current row read 2.6 pA at fast
+process, 1.62 V and -40 C, which signoff took for a missing unit prefix, so the
+bench now names idle_na as printed. The sampler's switch_thd was run at the
+crossings on an earlier cut of the sampler (-85.30 dBc for sf at 85 C, -85.19
+for fs at 85 C, -84.56 with passives low) and not on the final one.
