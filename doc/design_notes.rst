@@ -410,11 +410,9 @@ at 1.62 V and both 85 C and -40 C, sf and fs at 1.62 V and both temperatures,
 slow process with res and cap low (1.62 V, 85 C), and fast process with res and
 cap high (1.98 V, 85 C). The results are listed in the next table.
 
-=================  ==================  ==============  ================  ================
-Crossing           sampler_stress (V)  settling C11    clock to valid    1-0-1 errors,
-                                       (ns)            (ns)              0.5 mV on
-                                                                         floating plates
-=================  ==================  ==============  ================  ================
+=================  ==================  ==============  ===============  ============
+Crossing           sampler_stress (V)  settling (ns)   clock to valid   1-0-1 errors
+=================  ==================  ==============  ===============  ============
 ss, 1.98 V, -40 C  2.059, missed       10.96           2.55              0
 ff, 1.62 V, 85 C   1.781               5.07            2.19              0
 ff, 1.62 V, -40 C  1.854               4.57            2.06              0
@@ -424,13 +422,15 @@ fs, 1.62 V, -40 C  1.904               5.83            2.60              0
 fs, 1.62 V, 85 C   1.827               7.26            2.71              0
 ss, passives low   1.831               6.78            2.91              0
 ff, passives high  2.037, missed       5.40            2.12              0
-=================  ==================  ==============  ================  ================
+=================  ==================  ==============  ===============  ============
 
-The comparator column comes from comparator_sequence, whose 1-0-1 sequence is
+Settling is the C11 step, clock to valid is in ns at 0.5 mV, and both
+comparator columns come from comparator_sequence, whose 1-0-1 sequence is
 driven through 50 ohm. The floating-input bench was not run at the crossings.
 Settling at slow process, 1.98 V and -40 C (10.96 ns) is slower than at ss_cold
-(8.54 ns), because the vcm switches' lvt PMOS sit in wells at vdda and see
-more body effect at the higher supply. It stays within 17.8 ns.
+(8.54 ns) and stays within 17.8 ns. The vcm switches' wells sit at vdda, so
+more body effect at the higher supply is the likely cause, which was not
+checked further.
 
 The sampler failed at the two crossings with a 1.98 V supply. Slow process at
 1.98 V and -40 C first gave 2.0657 V from the floating cascode node, which was
