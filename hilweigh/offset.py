@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hilweigh import comparator_timing
+
 LSB     = 2.0 / 1024                             # V, 2 V differential full scale
 COLUMNS = ("time", "v(inp)", "v(inn)", "v(outp)", "v(outn)")
 
@@ -34,28 +36,9 @@ class Staircase:
 
 def read_wrdata(path, columns=COLUMNS):
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise OffsetError(f"cannot read {path}: {error}") from error
-
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise OffsetError(f"{path}: columns {missing} missing from header {header}")
-    if len(rows) < 2:
-        raise OffsetError(f"{path}: {len(rows)} rows")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise OffsetError(f"{path}: unparsed row ({error})") from error
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise OffsetError(f"{path}: rows do not match the {len(header)} header columns")
-    if not np.all(np.isfinite(table)):
-        raise OffsetError(f"{path}: non-finite values")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise OffsetError(f"{path}: time does not increase")
-    return {name: table[:, header.index(name)] for name in columns}
+        return comparator_timing.read_wrdata(path, columns, min_rows=2)
+    except comparator_timing.TimingError as error:
+        raise OffsetError(str(error)) from error
 
 
 # =============================================================================
