@@ -74,9 +74,10 @@ make crossed  # each block's shortest bench at the crossed corners, outside CI (
 ## 4 Results
 
 The figures below come from the `signoff run` of both configurations in
-`.ci/run` on a clean clone of commit 3553db8 (8 cores), which ended in
-SIGNOFF OPEN for signoff/hilweigh.toml and SIGNOFF PASS for
-signoff/hilweigh_cdac.toml. In every converter bench and in the settling bench
+`.ci/run` on a clean clone of commit 49cbe73 (8 cores, empty HOME), which ended
+in SIGNOFF OPEN for signoff/hilweigh.toml and SIGNOFF PASS for
+signoff/hilweigh_cdac.toml. An earlier CI run of commit 3553db8 gave the same
+value for every figure. In every converter bench and in the settling bench
 the DAC is its extraction (build/layout/hilweigh_cdac.gds through Magic), while
 the sampler, the DAC's driver and the comparator are schematics with estimated
 wire loads. The sequencer is its RTL in co-simulation. The model in this cut is
@@ -118,26 +119,28 @@ estimate from .noise at the decision instant, because ngspice has no periodic
 noise analysis, and it covers the preamplifier alone.
 
 The CPU time of each command bench, as it printed it, is listed in the next
-table. The converter benches took 222 CPU minutes against their budget of 240.
-A conversion took 1.6 CPU minutes inside a sine segment and 2.0 to 2.4 CPU
-minutes as a one-conversion DC point, which includes reset and the operating
-point.
+table for both CI runs. The CPU time of the same runs moves by up to 10 %
+with the load of the machine. The converter benches took 203 and 222 CPU
+minutes against their budget of 240. A conversion took 1.5 to 1.6 CPU minutes
+inside a sine segment and 1.9 to 2.4 CPU minutes as a one-conversion DC point,
+which includes reset and the operating point.
 
-| Bench | Corner | CPU minutes |
-|---|---|---|
-| sine_tt | tt | 109.6 |
-| dc_error | tt, ss_hot, ss_cold, ff_hot | 18.7, 18.5, 21.9, 19.1 |
-| dc_3msps | tt | 17.3 |
-| startup | tt, ss_hot, ss_cold, ff_hot | 4.4, 4.0, 4.5, 4.1 |
-| comparator_offset_drift | 20 samples at ss_hot, ss_cold and ff_hot | 14.3 |
+| Bench | Corner | CPU minutes, 49cbe73 | CPU minutes, 3553db8 |
+|---|---|---|---|
+| sine_tt | tt | 102.1 | 109.6 |
+| dc_error | tt, ss_hot, ss_cold, ff_hot | 17.3, 18.0, 17.3, 17.4 | 18.7, 18.5, 21.9, 19.1 |
+| dc_3msps | tt | 15.6 | 17.3 |
+| startup | tt, ss_hot, ss_cold, ff_hot | 4.0, 3.7, 3.7, 3.6 | 4.4, 4.0, 4.5, 4.1 |
+| comparator_offset_drift | 20 samples at ss_hot, ss_cold and ff_hot | 13.7 | 14.3 |
 
 signoff runs the plain decks itself and the project does not measure their CPU
-time. Their wall times, from the run folders, were 2.5 minutes for switch_thd,
-4.6 for settling and 0.4 to 0.9 for the comparator decks and sampler_stress.
-The spec check of signoff/hilweigh_cdac.toml (cdac_settling and cdac_coupling)
-took 2.8 minutes. The whole `.ci/run` took 39.3 minutes of
-wall time and 252 CPU minutes, above the 30 minutes that CI aims at, because
-the converter benches alone need 28 minutes of 8 cores.
+time. Their wall times in the run of 49cbe73, from the run folders, were
+2.0 minutes for switch_thd, 3.8 for settling, and 0.1 to 0.7 for the
+comparator decks, sampler_stress and mim_unit. The spec check of
+signoff/hilweigh_cdac.toml (cdac_settling and cdac_coupling) took 2.6 minutes.
+The whole `.ci/run` took 33.1 minutes of wall time and 230 CPU minutes (39.3
+and 252 in the run of 3553db8), above the 30 minutes that CI aims at, because
+the converter benches alone need about 26 minutes of 8 cores.
 
 ## 5 Open items
 
