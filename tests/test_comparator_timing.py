@@ -10,21 +10,11 @@ import numpy as np
 import pytest
 
 from hilweigh.comparator_timing import COLUMNS, TimingError, decisions, read_wrdata, summary
+from edges import VDD, pulse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-VDD = 1.8
 PERIOD = 35.714e-9
 STEP = 2e-12
-EDGE = 100e-12
-
-
-def ramp(time, start, rising):
-    fraction = np.clip((time - start) / EDGE + 0.5, 0, 1)
-    return VDD * (fraction if rising else 1 - fraction)
-
-
-def pulse(time, rise, fall):
-    return np.minimum(ramp(time, rise, True), ramp(time, fall, False))
 
 
 def waveforms(cases):
