@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from hilweigh.coupling import couplings, read_subcircuit, worst  # noqa: E402
+from hilweigh.coupling import couplings, read_subcircuit, require_wiring, worst  # noqa: E402
 
 CELL       = "hilweigh_cdac"
 VICTIMS    = [f"bottom_{side}{bit}" for side in "pn" for bit in (5, 4, 3, 2, 1)]
@@ -20,6 +20,7 @@ def main():
         sys.exit("cdac_coupling: SIGNOFF_NETLIST is not set")
     try:
         nets, capacitors = read_subcircuit(path, CELL)
+        require_wiring(capacitors, AGGRESSORS)
         pairs = couplings(nets, capacitors, VICTIMS, AGGRESSORS)
         victim, aggressor, value = worst(pairs)
     except ValueError as error:

@@ -110,6 +110,13 @@ def couplings(nets, capacitors, victims, aggressors):
             for victim in victims for aggressor in aggressors]
 
 
+def require_wiring(capacitors, nets):
+    """Refuse a netlist in which a net carries no extracted wiring capacitor, because every coupling would read zero."""
+    bare = [net for net in nets if not any(net in pair for pair in capacitors)]
+    if bare:
+        raise ValueError("no extracted wiring capacitance on " + ", ".join(bare) + ": the extraction holds no coupling")
+
+
 def worst(pairs):
     """The pair with the largest coupling."""
     if not pairs:

@@ -73,3 +73,16 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def test_garbled_netlist_fails(text, tmp_path):
     with pytest.raises(ValueError):
         read(text, tmp_path)
+
+
+def test_top_plates_without_wiring_fail(tmp_path):
+    nets, capacitors = read(".subckt hilweigh_cdac topp topn bottom_p1 bottom_n1\n"
+                            "X0 topp bottom_p1 sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n"
+                            "Cw0 topp vssa 1f\n.ends\n", tmp_path)
+    with pytest.raises(ValueError, match="topn"):
+        coupling.require_wiring(capacitors, TOPS)
+
+
+def test_known_netlist_has_wiring_on_both_tops():
+    nets, capacitors = coupling.read_subcircuit(CASES / "coupling_known.spice", "hilweigh_cdac")
+    coupling.require_wiring(capacitors, TOPS)
