@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from hilweigh.comparator_timing import COLUMNS, TimingError, decisions, read_wrdata, summary
-from edges import VDD, pulse
+from edges import VDD, pulse, write_record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 35.714e-9
@@ -45,10 +45,7 @@ def waveforms(cases):
 
 
 def write(path, wave):
-    with open(path, "w") as handle:
-        handle.write(" ".join(COLUMNS) + "\n")
-        for row in zip(*(wave[name] for name in COLUMNS)):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    write_record(path, wave, COLUMNS)
 
 
 # =============================================================================
