@@ -9,16 +9,30 @@ module hilweigh_sequencer (
     input  logic        rst_n,
     input  logic        valid,
     input  logic        data,
+    input  logic [13:0] weight_0,
+    input  logic [13:0] weight_1,
+    input  logic [13:0] weight_2,
+    input  logic [13:0] weight_3,
+    input  logic [13:0] weight_4,
+    input  logic [13:0] weight_5,
+    input  logic [13:0] weight_6,
+    input  logic [13:0] weight_7,
+    input  logic [13:0] weight_8,
+    input  logic [13:0] weight_9,
+    input  logic [13:0] weight_10,
+    input  logic [13:0] weight_11,
+    input  logic [13:0] offset,
     output logic        track,
     output logic        compare_enable,
     output logic [11:1] dp,
     output logic [11:1] dn,
+    output logic [9:0]  dout,
     output logic [11:0] decisions,
-    output logic [11:0] resolved,
     output logic        done
 );
 
     localparam int LAST_CYCLE = 13;
+    localparam int SUM_BITS   = 21;      // 1/32 LSB, signed
 
     // -------------------------------------------------------------------------
     // Cycle counter
@@ -100,21 +114,44 @@ module hilweigh_sequencer (
     end
 
     // -------------------------------------------------------------------------
-    // Record on the falling edge of each decision's cycle
+    // Record and accumulate on the falling edge of each decision's cycle
     // -------------------------------------------------------------------------
 
-    logic [11:0] recorded_decision;
-    logic [11:0] recorded_resolved;
-    logic [11:0] down_all;
-    logic [11:0] up_all;
+    // The sum is kept in 1/32 LSB, so that half of a 1/16 LSB weight is exact.
+    // An unresolved comparison left its capacitor at vcm and adds half its weight.
+    logic [13:0]                weight [12];
+    logic [11:0]                recorded_decision;
+    logic [11:0]                recorded_resolved;
+    logic [11:0]                down_all;
+    logic [11:0]                up_all;
+    logic signed [SUM_BITS-1:0] sum;
+    logic signed [SUM_BITS-1:0] term;
+    logic signed [SUM_BITS-1:0] start;
+
+    assign weight = '{weight_0, weight_1, weight_2, weight_3, weight_4, weight_5,
+                      weight_6, weight_7, weight_8, weight_9, weight_10, weight_11};
 
     assign down_all = {dn, down_0};
     assign up_all   = {dp, up_0};
+    assign start    = SUM_BITS'($signed({offset, 1'b0}));
+
+    always_comb begin
+        term = '0;
+        for (int j = 0; j < 12; j++) begin
+            if (cycle == 4'(13 - j)) begin
+                if (down_all[j])
+                    term = SUM_BITS'({weight[j], 1'b0});
+                else if (!up_all[j])
+                    term = SUM_BITS'(weight[j]);
+            end
+        end
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             recorded_decision <= '0;
             recorded_resolved <= '0;
+            sum               <= '0;
         end else begin
             for (int j = 0; j < 12; j++) begin
                 if (cycle == 4'(13 - j)) begin
@@ -122,7 +159,31 @@ module hilweigh_sequencer (
                     recorded_resolved[j] <= down_all[j] || up_all[j];
                 end
             end
+            if (cycle == 4'(13 - 11))
+                sum <= start + term;
+            else if (cycle > 4'(13 - 11))
+                sum <= sum + term;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Rounding and saturation
+    // -------------------------------------------------------------------------
+
+    logic signed [SUM_BITS-1:0] rounded;
+    logic [9:0]                 low;
+    logic [9:0]                 code;
+
+    assign rounded = (sum + SUM_BITS'(16)) >>> 5;
+    assign low     = rounded[9:0];
+
+    always_comb begin
+        if (rounded < 0)
+            code = '0;
+        else if (rounded > SUM_BITS'(1023))
+            code = 10'd1023;
+        else
+            code = low;
     end
 
     // -------------------------------------------------------------------------
@@ -131,14 +192,14 @@ module hilweigh_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            dout      <= '0;
             decisions <= '0;
-            resolved  <= '0;
             done      <= 1'b0;
         end else begin
             done <= (cycle == 4'(LAST_CYCLE)) && sampled;
             if (cycle == 4'(LAST_CYCLE) && sampled) begin
+                dout      <= code;
                 decisions <= recorded_decision;
-                resolved  <= recorded_resolved;
             end
         end
     end

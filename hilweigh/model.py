@@ -1,0 +1,62 @@
+# =============================================================================
+# model.py -- parameters of the real-number model of the analog core
+# =============================================================================
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from . import plan, sar
+
+CLOCK_TO_VALID = 3.0e-9          # s, design value of the comparator's clock to valid
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """What rtl/hilweigh_model.sv reads, in volts and seconds.
+
+    gain holds the held-voltage polynomial from the constant term up, steps and
+    residues index 1 ... 11 by decision (index 0 unused).
+    """
+
+    gain:              tuple
+    sampled_noise:     float
+    comparator_offset: float
+    comparator_noise:  float
+    clock_to_valid:    float
+    steps:             tuple
+    residues:          tuple
+
+    def __post_init__(self):
+        if len(self.gain) != 4:
+            raise ValueError(f"gain needs 4 coefficients, not {len(self.gain)}")
+        for name in ("steps", "residues"):
+            if len(getattr(self, name)) != sar.DECISIONS:
+                raise ValueError(f"{name} needs {sar.DECISIONS} entries (index 0 unused)")
+        values = [*self.gain, self.sampled_noise, self.comparator_offset, self.comparator_noise, self.clock_to_valid,
+                  *self.steps, *self.residues]
+        if not np.all(np.isfinite(values)):
+            raise ValueError("a model parameter is not finite")
+        if self.sampled_noise < 0 or self.comparator_noise < 0 or self.clock_to_valid <= 0:
+            raise ValueError("noise must be non-negative and clock_to_valid positive")
+
+    def lines(self):
+        """The parameter file, one name and value a line, in the order the model reads them."""
+        lines = [f"gain_{k} {value:.12e}" for k, value in enumerate(self.gain)]
+        lines += [f"sampled_noise {self.sampled_noise:.12e}",
+                  f"comparator_offset {self.comparator_offset:.12e}",
+                  f"comparator_noise {self.comparator_noise:.12e}",
+                  f"clock_to_valid {self.clock_to_valid * 1e9:.12e}"]
+        lines += [f"step_{j} {self.steps[j]:.12e}" for j in range(1, sar.DECISIONS)]
+        lines += [f"residue_{j} {self.residues[j]:.12e}" for j in range(1, sar.DECISIONS)]
+        return lines
+
+    def write(self, path):
+        Path(path).write_text("\n".join(self.lines()) + "\n")
+
+
+def design():
+    """The capacitor plan's steps with a linear, noiseless sampler and comparator, for the logic benches."""
+    return Parameters(gain=(0.0, 1.0, 0.0, 0.0), sampled_noise=0.0, comparator_offset=0.0, comparator_noise=0.0,
+                      clock_to_valid=CLOCK_TO_VALID, steps=tuple(plan.Plan().steps()), residues=(0.0,) * sar.DECISIONS)
