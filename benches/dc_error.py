@@ -20,12 +20,12 @@ TRIM_VDD    = 1.8
 TRIM_TEMP   = 27
 
 
-def transistor_point(condition, timing, reltol, number, vin):
+def transistor_point(condition, timing, reltol, fitted, number, vin):
     folder = condition.folder / f"point{number}"
-    converter.link_sequencer(folder)
+    converter.link_sequencer(folder, fitted)
     body = converter.deck_body(converter.differential(vin), CONVERSIONS, timing, condition.vddd, condition.vdd, reltol=reltol)
     ngspice.run(folder, f"DC point {number} at {vin:+.4f} V", body, condition)
-    return converter.read_conversions(folder, CONVERSIONS)
+    return converter.read_conversions(folder, CONVERSIONS, fitted)
 
 
 def main():
@@ -36,28 +36,31 @@ def main():
     condition = ngspice.Condition.from_environment()
     timing = converter.Timing(1 / args.clock)
 
-    # transistor points and block runs side by side, the longest first
-    at_trim = condition.vdd == TRIM_VDD and condition.temp == TRIM_TEMP
-    with concurrent.futures.ThreadPoolExecutor(converter.workers()) as pool:
-        points = [pool.submit(transistor_point, condition, timing, args.reltol, number, vin) for number, vin in enumerate(POINTS)]
+    # fit at the trim condition, so that the sequencer holds the trim words in the transistor runs
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
         trim_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_trim", TRIM_VDD, TRIM_TEMP)
         trim_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_trim", TRIM_VDD, TRIM_TEMP)
-        if at_trim:
-            corner_sampling, corner_steps = trim_sampling, trim_steps
-        else:
-            corner_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_corner")
-            corner_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_corner")
-    trim_steps, corner_steps = trim_steps.result(), corner_steps.result()
-    trim_sampling, corner_sampling = trim_sampling.result(), corner_sampling.result()
-    points = [point.result() for point in points]
-
-    # fit at the trim condition, held at the corner
+    trim_sampling, trim_steps = trim_sampling.result(), trim_steps.result()
     ramp = trim.Ramp().inputs()
     fitted = trim.fit(sar.convert(np.polyval(trim_sampling, ramp), trim_steps))
-    decisions = np.array([found[0][-1] for found in points])
-    resolved = np.array([found[1][-1] for found in points])
+
+    # transistor points and the corner's block runs side by side
+    at_trim = condition.vdd == TRIM_VDD and condition.temp == TRIM_TEMP
+    with concurrent.futures.ThreadPoolExecutor(converter.workers()) as pool:
+        points = [pool.submit(transistor_point, condition, timing, args.reltol, fitted, number, vin)
+                  for number, vin in enumerate(POINTS)]
+        if not at_trim:
+            corner_sampling = pool.submit(sampling.measure, condition, condition.folder / "sampling_corner")
+            corner_steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_corner")
+    if at_trim:
+        corner_sampling, corner_steps = trim_sampling, trim_steps
+    else:
+        corner_sampling, corner_steps = corner_sampling.result(), corner_steps.result()
+    points = [point.result() for point in points]
+    decisions = np.array([found.decisions[-1] for found in points])
+    resolved = np.array([found.resolved[-1] for found in points])
     model_decisions = sar.convert(np.polyval(corner_sampling, POINTS), corner_steps)
-    transistors = trim.accumulate(decisions, fitted, resolved)
+    transistors = np.array([found.codes[-1] for found in points])
     model = trim.accumulate(model_decisions, fitted)
     transistors_exact = trim.exact(decisions, fitted, resolved)
     model_exact = trim.exact(model_decisions, fitted)

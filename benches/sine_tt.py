@@ -36,7 +36,7 @@ def main():
     jobs = []
     for segment in range(SEGMENTS):
         folder = condition.folder / f"segment{segment}"
-        converter.link_sequencer(folder)
+        converter.link_sequencer(folder, fitted)
         inputs = converter.sine(AMPLITUDE, FREQUENCY, segment * per_segment * timing.conversion)
         extra = ".control\nrun\nwrdata currents.txt i(vdda) i(vrefp) i(vcm) i(vrefn)\n.endc" if segment == 0 else ""
         body = converter.deck_body(inputs, per_segment, timing, condition.vddd, condition.vdd,
@@ -44,13 +44,10 @@ def main():
         jobs.append((folder, f"sine segment {segment}", body, condition))
     ngspice.run_all(jobs, converter.workers())
 
-    decisions, resolved = [], []
-    for segment in range(SEGMENTS):
-        found = converter.read_conversions(condition.folder / f"segment{segment}", per_segment)
-        decisions.append(found[0])
-        resolved.append(found[1])
-    decisions, resolved = np.concatenate(decisions), np.concatenate(resolved)
-    codes = trim.accumulate(decisions, fitted, resolved)
+    found = [converter.read_conversions(condition.folder / f"segment{segment}", per_segment, fitted)
+             for segment in range(SEGMENTS)]
+    resolved = np.concatenate([segment.resolved for segment in found])
+    codes = np.concatenate([segment.codes for segment in found])
     np.savetxt(condition.folder / "codes.txt", codes, fmt="%d")
 
     # analog power over the conversions after the first

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hilweigh import converter, ngspice
+from hilweigh import converter, ngspice, plan, sar, trim
 
 RAMP      = 1e-6                                 # s, supplies and references from zero
 SAMPLES   = 3                                    # the last one is taken as settled
@@ -26,8 +26,11 @@ def main():
             readings.append(f"meas tran input_{side}{sample} find v({source}) at={at:.6e}")
     extra = ".control\nrun\n" + "\n".join(readings) + "\n.endc"
     save = ["v(xcore.xsampler.gatep)", "v(xcore.xsampler.gaten)", "v(vinp)", "v(vinn)"]
+    # The codes are not read here, so the pins hold the plan's design weights.
+    steps = plan.Plan().steps()
+    design = trim.rounded(trim.Trim(tuple(sar.design_weights(steps)), sar.design_offset(steps)))
     folder = condition.folder / "power_up"
-    converter.link_sequencer(folder)
+    converter.link_sequencer(folder, design)
     body = converter.deck_body(converter.differential(INPUT), SAMPLES, timing, condition.vddd, condition.vdd,
                                save=save, extra=extra, ramp=RAMP, stop=timing.sample(SAMPLES - 1) + 2e-9)
     text = ngspice.run(folder, "power-up and reset release", body, condition)

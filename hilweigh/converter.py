@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import ngspice, trim
 
 CLOCK_PERIOD  = 1 / 28e6         # s, master clock
 CYCLES        = 14               # clock cycles a conversion
@@ -147,8 +147,8 @@ Adrive [e_track e_enable {delayed_controls}] [track_seq enable_seq {analog_contr
 """ + analysis(stop, save, step, reltol)
 
 
-def link_sequencer(folder):
-    """Put the compiled sequencer in the run folder under a lower-case relative name."""
+def link_sequencer(folder, trimmed):
+    """Put the compiled sequencer in the run folder under a lower-case relative name, with its trim pin words."""
     if not VVP.is_file():
         raise ngspice.SimulationError(f"{VVP} is missing: run 'make rtl' first")
     folder = Path(folder)
@@ -157,24 +157,41 @@ def link_sequencer(folder):
     if target.is_symlink() or target.exists():
         target.unlink()
     target.symlink_to(VVP)
+    (folder / "trim_words.txt").write_text("".join(f"{word:04x}\n" for word in trimmed.words()))
 
 
-def read_conversions(folder, expected):
-    """Decisions and resolved flags (conversions, 12) written by the sequencer wrapper, bit j in column j."""
+@dataclasses.dataclass(frozen=True)
+class Conversions:
+    """What the sequencer wrapper wrote: (conversions, 12) with bit j in column j, and dout."""
+
+    decisions: np.ndarray
+    resolved:  np.ndarray
+    codes:     np.ndarray
+
+
+def read_conversions(folder, expected, trimmed):
+    """The conversions of a run, with dout checked against the Python accumulator for the same trim."""
     path = Path(folder) / "conversions.txt"
     if not path.is_file():
         raise ngspice.SimulationError(f"{path} is missing: the sequencer finished no conversion")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        match = re.fullmatch(r"(\d+) ([01]{12}) ([01]{12})", line.strip())
+        match = re.fullmatch(r"(\d+) ([01]{12}) ([01]{12}) (\d+)", line.strip())
         if not match:
             raise ngspice.SimulationError(f"{path}:{number}: unreadable line {line!r}")
-        rows.append((int(match[1]), match[2], match[3]))
+        rows.append((int(match[1]), match[2], match[3], int(match[4])))
     if len(rows) != expected:
         raise ngspice.SimulationError(f"{path} holds {len(rows)} conversions, {expected} expected")
     decisions = np.array([[int(bit) for bit in reversed(row[1])] for row in rows])
     resolved = np.array([[int(bit) for bit in reversed(row[2])] for row in rows])
-    return decisions, resolved
+    codes = np.array([row[3] for row in rows])
+    reference = trim.accumulate(decisions, trimmed, resolved)
+    wrong = np.flatnonzero(codes != reference)
+    if wrong.size:
+        first = wrong[0]
+        raise ngspice.SimulationError(f"{path}: dout of conversion {first} is {codes[first]}, the accumulator "
+                                      f"reference {reference[first]} ({wrong.size} of {len(rows)} differ)")
+    return Conversions(decisions, resolved, codes)
 
 
 def differential(vin):
