@@ -2,7 +2,11 @@
 # trim.py -- least-squares weight fit and trim-word format
 # =============================================================================
 
+import argparse
 import dataclasses
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -130,3 +134,56 @@ def accumulate(decisions, trim, resolved=None):
     """Output codes as the sequencer forms them: rounded, saturated to 0 ... 1023."""
     value = exact(decisions, trim, resolved)
     return np.clip(np.floor(value + 0.5), 0, sar.CODES - 1).astype(int)
+
+
+# -----------------------------------------------------------------------------
+# Tester capture and fit command
+# -----------------------------------------------------------------------------
+
+PINS = [f"weight_{j}" for j in range(sar.DECISIONS)] + ["offset"]
+
+
+def read_capture(path):
+    """Decisions (conversions, 12) of a capture file, column j holding decision j.
+
+    Each line holds decisions[11:0] of one conversion as twelve binary digits,
+    decision 11 first. Lines that start with # are comments.
+    """
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if line.startswith("#"):
+            continue
+        if not re.fullmatch(r"[01]{12}", line):
+            raise TrimError(f"{path}:{number}: {line!r} is not twelve binary digits")
+        rows.append([int(bit) for bit in reversed(line)])
+    if not rows:
+        raise TrimError(f"{path} holds no conversions")
+    return np.array(rows, dtype=np.int8)
+
+
+def write_capture(path, decisions):
+    """A capture file in the format read_capture reads."""
+    lines = ["".join(str(int(bit)) for bit in row[::-1]) for row in np.asarray(decisions)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hilweigh.trim",
+                                     description="Fit the trim words of one part from its ramp capture.")
+    parser.add_argument("capture", help="decisions[11:0] of each ramp conversion, one line each, decision 11 first")
+    options = parser.parse_args(arguments)
+    try:
+        fitted = fit(read_capture(options.capture))
+    except TrimError as error:
+        print(f"refused: {error}", file=sys.stderr)
+        return 2
+    values = [*fitted.weights, fitted.offset]
+    print(f"{'pin':<10} {'LSB':>10} {'word':>6}")
+    for pin, value, word in zip(PINS, values, fitted.words()):
+        print(f"{pin:<10} {value:>10.4f} {word:>#6x}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -140,3 +140,48 @@ def test_accumulate_rounds_saturates_and_halves_unresolved():
     codes = trim.accumulate(decisions, result, resolved)
     assert list(codes) == [2, 602, 299, 0]
     assert trim.exact(decisions, result, resolved)[2] == pytest.approx(299.25)
+
+
+# -----------------------------------------------------------------------------
+# Capture file and fit command
+# -----------------------------------------------------------------------------
+
+def test_capture_file_round_trip(tmp_path, capture):
+    path = tmp_path / "capture.txt"
+    trim.write_capture(path, capture[1][:3])
+    lines = path.read_text().split()
+    assert lines[0] == "".join(str(bit) for bit in capture[1][0][::-1])
+    assert (trim.read_capture(path) == capture[1][:3]).all()
+
+
+def test_capture_reads_decision_11_first(tmp_path):
+    path = tmp_path / "capture.txt"
+    path.write_text("# part 1\n100000000010\n")
+    decisions = trim.read_capture(path)
+    assert decisions.shape == (1, 12)
+    assert decisions[0, 11] == 1 and decisions[0, 1] == 1 and decisions[0].sum() == 2
+
+
+@pytest.mark.parametrize("text", ["10000000001\n", "1000000000102\n", "10000000001x\n", "# only a comment\n", ""])
+def test_garbled_capture_file_refused(tmp_path, text):
+    path = tmp_path / "capture.txt"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError):
+        trim.read_capture(path)
+
+
+def test_fit_command_prints_pin_words(tmp_path, capture, capsys):
+    path = tmp_path / "capture.txt"
+    trim.write_capture(path, capture[1])
+    assert trim.main([str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    fitted = trim.fit(capture[1])
+    assert lines[1].split() == ["weight_0", f"{fitted.weights[0]:.4f}", f"{fitted.words()[0]:#x}"]
+    assert lines[13].split()[0] == "offset" and int(lines[13].split()[2], 16) == fitted.words()[12]
+
+
+def test_fit_command_refuses_a_truncated_capture(tmp_path, capture, capsys):
+    path = tmp_path / "capture.txt"
+    trim.write_capture(path, capture[1][300:])
+    assert trim.main([str(path)]) == 2
+    assert capsys.readouterr().err.startswith("refused: capture holds 16903 conversions")
