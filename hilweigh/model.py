@@ -55,6 +55,27 @@ class Parameters:
     def write(self, path):
         Path(path).write_text("\n".join(self.lines()) + "\n")
 
+    @classmethod
+    def read(cls, path):
+        """A parameter file as the model reads it: every name in order, one value each."""
+        names = [line.split()[0] for line in design().lines()]
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        if len(lines) != len(names):
+            raise ValueError(f"{path}: {len(lines)} parameters, the model reads {len(names)}")
+        values = []
+        for expected, fields in zip(names, lines):
+            if len(fields) != 2 or fields[0] != expected:
+                raise ValueError(f"{path}: {expected} expected, {' '.join(fields)} read")
+            try:
+                values.append(float(fields[1]))
+            except ValueError:
+                raise ValueError(f"{path}: {expected} is not a number ({fields[1]})") from None
+        moves = sar.DECISIONS - 1
+        gain, (sampled_noise, offset, noise, clock_to_valid) = values[:4], values[4:8]
+        steps = (0.0, *values[8:8 + moves])
+        residues = (0.0, *values[8 + moves:])
+        return cls(tuple(gain), sampled_noise, offset, noise, clock_to_valid * 1e-9, steps, residues)
+
 
 def design():
     """The capacitor plan's steps with a linear, noiseless sampler and comparator, for the logic benches."""
