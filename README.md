@@ -55,8 +55,9 @@ The files are listed in the next table.
 
 The project needs ngspice (45, with XSPICE and the Icarus co-simulation
 library), Icarus Verilog, Magic, Netgen and KLayout, the SKY130 kit under
-`$PDK_ROOT` with sky130_fd_sc_hd, Python 3 with numpy, scipy, matplotlib and
-pytest, and `signoff`, the sign-off command of this machine. Only a last line of
+`$PDK_ROOT` with sky130_fd_sc_hd, Python 3 with numpy, scipy, matplotlib,
+pytest and cocotb, and `signoff`, the sign-off command of this machine. The
+sequencer's self-checking bench runs in cocotb on Icarus. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
 that failed is on signoff/pending.
 
