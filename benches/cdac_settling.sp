@@ -10,6 +10,7 @@ Hilweigh drawn DAC settling of the largest and a mid-array step
 .include $ROOT/circuits/hilweigh_cdac_driver.sp
 .include $ROOT/circuits/hilweigh_sampler.sp
 .include $ROOT/circuits/hilweigh_comparator.sp
+.include $ROOT/circuits/hilweigh_core.sp
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -97,6 +98,14 @@ Xdac topp topn
 +    up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
 +    middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
 +    rst vrefp vcm vrefn vdda 0 hilweigh_cdac
+
+Xwires
++    up_n11 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++    down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1
++    down_n11 down_n10 down_n9 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1
++    up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
++    middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
++    0 hilweigh_driver_wires
 
 * Sampler in hold and comparator in reset (clk held low), as in the core
 Xsampler inp inn topp topn track vdda 0 hilweigh_sampler

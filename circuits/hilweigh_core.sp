@@ -76,6 +76,14 @@ Xcomparator topp topn clk_cmp outp outn q qb valid vdda vssa hilweigh_comparator
 cwtopp   topp   vssa 5f                           $ estimate: 50 um sampler to comparator
 cwtopn   topn   vssa 5f                           $ estimate: 50 um sampler to comparator
 
+Xwires
++ up_n11 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++ down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1
++ down_n11 down_n10 down_n9 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1
++ up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
++ middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
++ vssa hilweigh_driver_wires
+
 * -----------------------------------------------------------------------------
 * Comparator outputs into the sequencer (logic supply)
 * -----------------------------------------------------------------------------
@@ -88,3 +96,74 @@ cwdatan  outn_buffered vssd 40f                      $ estimate: matches the dat
 cwvalid  valid_seq  vssd 60f                      $ estimate: 26 register clock pins and 200 um
 
 .ends hilweigh_core
+
+* -----------------------------------------------------------------------------
+* Driver row to the DAC's gate pins
+* -----------------------------------------------------------------------------
+* The extraction holds the DAC's side of these nets, so only the run between
+* the two cells is estimated. The settling benches place the same wires.
+
+.subckt hilweigh_driver_wires
++ up_n11 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1
++ down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1
++ down_n11 down_n10 down_n9 down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1
++ up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1
++ middle_n11 middle_n10 middle_n9 middle_n8 middle_n7 middle_n6 middle_n5 middle_n4 middle_n3 middle_n2 middle_n1
++ vssa
+cwup_n11       up_n11       vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n10       up_n10       vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n9        up_n9        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n8        up_n8        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n7        up_n7        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n6        up_n6        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n5        up_n5        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n4        up_n4        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n3        up_n3        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n2        up_n2        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup_n1        up_n1        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown11       down11       vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown10       down10       vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown9        down9        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown8        down8        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown7        down7        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown6        down6        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown5        down5        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown4        down4        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown3        down3        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown2        down2        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown1        down1        vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n11     down_n11     vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n10     down_n10     vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n9      down_n9      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n8      down_n8      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n7      down_n7      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n6      down_n6      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n5      down_n5      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n4      down_n4      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n3      down_n3      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n2      down_n2      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwdown_n1      down_n1      vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup11         up11         vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup10         up10         vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup9          up9          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup8          up8          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup7          up7          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup6          up6          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup5          up5          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup4          up4          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup3          up3          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup2          up2          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwup1          up1          vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n11   middle_n11   vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n10   middle_n10   vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n9    middle_n9    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n8    middle_n8    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n7    middle_n7    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n6    middle_n6    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n5    middle_n5    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n4    middle_n4    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n3    middle_n3    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n2    middle_n2    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+cwmiddle_n1    middle_n1    vssa 3f                 $ estimate: 30 um driver row to DAC pin
+.ends hilweigh_driver_wires
+
