@@ -63,7 +63,7 @@ sim: rtl layout
 # Each block's shortest bench at the crossings of the specification's ranges.
 # The benches run side by side under make -j, their corners one after another.
 CROSSED_CORNERS := ss_1v98_cold ff_1v62_hot ff_1v62_cold sf_cold sf_hot fs_cold fs_hot ss_passives_low ff_passives_high
-CROSSED_BENCHES := sampler_stress settling comparator_sequence
+CROSSED_BENCHES := sampler_stress settling comparator_sequence switch_thd comparator_floating
 
 crossed: rtl layout $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
 	@grep -h "^row \|error\|FAILED" $(CROSSED_BENCHES:%=$(BUILD)/crossed/%.log)
