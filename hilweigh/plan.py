@@ -48,3 +48,28 @@ def redundancy(steps):
     for j in range(1, sar.DECISIONS):
         spare[j] = steps[1:j].sum() + steps[1] - steps[j] if j > 1 else 0.0
     return spare
+
+
+@dataclasses.dataclass(frozen=True)
+class Rules:
+    """The DAC rules of a set of steps: least redundancy (LSB) of the moves above 2 LSB and of the
+    smaller moves (decision 1 has none by definition, so it is left out), and the steps' sum (V)."""
+
+    redundancy:       float
+    small_redundancy: float
+    span:             float
+
+
+LARGE_MOVE = 2.0                 # LSB, moves above this keep non-negative redundancy
+
+
+def rules(steps):
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (sar.DECISIONS,) or not np.all(np.isfinite(steps)) or np.any(steps[1:] <= 0):
+        raise ValueError(f"steps need {sar.DECISIONS} finite entries, positive from index 1")
+    spare = redundancy(steps)
+    large = [j for j in range(2, sar.DECISIONS) if steps[j] / sar.LSB > LARGE_MOVE]
+    small = [j for j in range(2, sar.DECISIONS) if steps[j] / sar.LSB <= LARGE_MOVE]
+    return Rules(float(min(spare[j] for j in large)) if large else float("inf"),
+                 float(min(spare[j] for j in small)) if small else float("inf"),
+                 float(steps[1:].sum()))
