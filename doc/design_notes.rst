@@ -426,7 +426,7 @@ ff, passives high  2.037, missed       5.40            2.12              0
 
 Settling is the C11 step, clock to valid is in ns at 0.5 mV, and both
 comparator columns come from comparator_sequence, whose 1-0-1 sequence is
-driven through 50 ohm. The floating-input bench was not run at the crossings.
+driven through 50 ohm.
 Settling at slow process, 1.98 V and -40 C (10.96 ns) is slower than at ss_cold
 (8.54 ns) and stays within 17.8 ns. The vcm switches' wells sit at vdda, so
 more body effect at the higher supply is the likely cause, which was not
@@ -439,6 +439,27 @@ at ss_cold with vdd and vddd at 1.98 V. Fast process with res and cap high
 gives 2.037 V from the same ringing of the track edge as ff_hot, and is covered
 by that pending row. The comparator's idle-current row read 2.6 pA at fast
 process, 1.62 V and -40 C, which signoff took for a missing unit prefix, so the
-bench now names idle_na as printed. The sampler's switch_thd was run at the
-crossings on an earlier cut of the sampler (-85.30 dBc for sf at 85 C, -85.19
-for fs at 85 C, -84.56 with passives low) and not on the final one.
+bench now names idle_na as printed. 
+
+The final sampler's switch_thd and the comparator's floating-input bench were
+run at the same crossings by `make -j2 crossed` on commit 8bc857e (schematic
+sampler and comparator, extracted DAC as the sampler's load), with the results
+in the next table.
+
+=================  ================  ==========================
+Crossing           switch_thd (dBc)  floating input, wrong
+=================  ================  ==========================
+ss, 1.98 V, -40 C  -82.36            0
+ff, 1.62 V, 85 C   -84.47            0
+ff, 1.62 V, -40 C  -84.28            0
+sf, 1.62 V, -40 C  -85.38            0
+sf, 1.62 V, 85 C   -83.60            0
+fs, 1.62 V, -40 C  -85.36            0
+fs, 1.62 V, 85 C   -84.19            0
+ss, passives low   -84.07            0
+ff, passives high  -82.00            0
+=================  ================  ==========================
+
+Every crossing meets the specification's -66 dBc and the project's zero wrong
+decisions. The largest kick on the floating top plates was 0.29 mV, at fast
+process, 1.62 V and -40 C.
