@@ -442,7 +442,7 @@ process, 1.62 V and -40 C, which signoff took for a missing unit prefix, so the
 bench now names idle_na as printed. 
 
 The final sampler's switch_thd and the comparator's floating-input bench were
-run at the same crossings by `make -j2 crossed` on commit 6ac07b9 (schematic
+run at the same crossings by `make -j2 crossed` on commit 24ab415 (schematic
 sampler and comparator, extracted DAC as the sampler's load), with the results
 in the next table.
 
