@@ -9,7 +9,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 RTL     := rtl/hilweigh_sequencer.sv
 VVP     := $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: all rtl layout test check sim crossed clean
+.PHONY: all rtl layout test check sim crossed flow clean
 
 all: rtl layout
 
@@ -59,6 +59,10 @@ check: rtl layout test
 # Eight DC inputs converted at typical on transistors, with their codes.
 sim: rtl layout
 	signoff sim signoff/hilweigh.toml dc_error --corner tt
+
+# Place and route of the sequencer, with its timing and power, into build/flow.
+flow:
+	$(PYTHON) benches/sequencer_flow.py --folder $(BUILD)/flow
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 # The benches run side by side under make -j, their corners one after another.

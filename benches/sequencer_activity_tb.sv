@@ -1,0 +1,126 @@
+// =============================================================================
+// sequencer_activity_tb.sv -- switching activity of the routed sequencer
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer_activity_tb;
+
+    localparam real PERIOD      = 35.714;
+    localparam int  CONVERSIONS = 16;
+    localparam real AMPLITUDE   = 0.89;        // V, -1 dBFS
+    localparam real FREQUENCY   = 0.99e-3;     // GHz
+    localparam real PI          = 3.141592653589793;
+
+    // -------------------------------------------------------------------------
+    // Routed netlist and model
+    // -------------------------------------------------------------------------
+
+    logic        clk   = 1'b0;
+    logic        rst_n = 1'b0;
+    real         vin   = 0.0;
+    logic [13:0] words [13];
+
+    logic        valid;
+    logic        valid_late;
+    logic        data;
+    logic        track;
+    logic        compare_enable;
+    logic [11:1] dp;
+    logic [11:1] dn;
+    logic [9:0]  dout;
+    logic [11:0] decisions;
+    logic        done;
+
+    always #(PERIOD / 2) clk = !clk;
+    always #1 vin = AMPLITUDE * $sin(2 * PI * FREQUENCY * $realtime);
+
+    // The cells are simulated without delays, so valid follows data by 1 ns
+    // to keep the capture free of races. The timing run judges the real one.
+    assign #1 valid_late = valid;
+
+    hilweigh_sequencer sequencer (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .valid          (valid_late),
+        .data           (data),
+        .weight_0       (words[0]),
+        .weight_1       (words[1]),
+        .weight_2       (words[2]),
+        .weight_3       (words[3]),
+        .weight_4       (words[4]),
+        .weight_5       (words[5]),
+        .weight_6       (words[6]),
+        .weight_7       (words[7]),
+        .weight_8       (words[8]),
+        .weight_9       (words[9]),
+        .weight_10      (words[10]),
+        .weight_11      (words[11]),
+        .offset         (words[12]),
+        .track          (track),
+        .compare_enable (compare_enable),
+        .dp             (dp),
+        .dn             (dn),
+        .dout           (dout),
+        .decisions      (decisions),
+        .done           (done)
+    );
+
+    hilweigh_model model (
+        .vin            (vin),
+        .clk            (clk),
+        .track          (track),
+        .compare_enable (compare_enable),
+        .dp             (dp),
+        .dn             (dn),
+        .data           (data),
+        .valid          (valid)
+    );
+
+    // -------------------------------------------------------------------------
+    // Conversions
+    // -------------------------------------------------------------------------
+
+    string trim_file;
+    string record_file;
+    string vcd_file;
+    int    record;
+    real   sampled;
+
+    always @(negedge track)
+        sampled = vin;
+
+    initial begin
+        if (!$value$plusargs("trim_words=%s", trim_file))
+            $fatal(1, "+trim_words= is missing");
+        if (!$value$plusargs("record=%s", record_file))
+            $fatal(1, "+record= is missing");
+        if (!$value$plusargs("vcd=%s", vcd_file))
+            $fatal(1, "+vcd= is missing");
+        $readmemh(trim_file, words);
+        for (int k = 0; k < 13; k++)
+            if ($isunknown(words[k]))
+                $fatal(1, "%s holds fewer than 13 words", trim_file);
+        record = $fopen(record_file, "w");
+        if (record == 0)
+            $fatal(1, "%s can't be written", record_file);
+
+        // Reset and a first conversion outside the window
+        repeat (2) @(posedge clk);
+        #1 rst_n = 1'b1;
+        @(posedge done);
+
+        // Activity window of whole conversions
+        $dumpfile(vcd_file);
+        $dumpvars(0, sequencer);
+        for (int k = 0; k < CONVERSIONS; k++) begin
+            @(posedge done);
+            #1 $fdisplay(record, "%0d 0 %.9f %0d %b", k, sampled, dout, decisions);
+        end
+        $dumpflush;
+        $fclose(record);
+        $display("activity_conversions = %0d", CONVERSIONS);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# =============================================================================
+# sequencer_flow.py -- place and route of the sequencer, timing and power
+# =============================================================================
+
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hilweigh import converter, flow, logic, model, ngspice
+
+ROOT      = ngspice.ROOT
+DESIGN    = "hilweigh_sequencer"
+CONFIG    = ROOT / "flow" / "config.mk"
+SDC       = ROOT / "flow" / "hilweigh_sequencer.sdc"
+TIMING    = ROOT / "flow" / "sequencer_timing.tcl"
+TESTBENCH = ROOT / "benches" / "sequencer_activity_tb.sv"
+SCOPE     = "sequencer_activity_tb/sequencer"
+DAC_PORTS = [f"{name}[{j}]" for name in ("dp", "dn") for j in range(1, 12)]
+WORKERS   = 2
+
+# Each library is judged alone. The kit has no 85 C view, so 100 C stands for
+# the hot end of the range, and each process corner is judged at both ends.
+SLOW    = ("ss_n40C_1v60", "ss_100C_1v60")
+FAST    = ("ff_n40C_1v95", "ff_100C_1v95")
+TYPICAL = "tt_025C_1v80"
+RC      = {"ss": "max", "ff": "min", "tt": "nom"}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value or not Path(value).is_dir():
+        raise ngspice.SimulationError(f"${name} is not set to a folder")
+    return Path(value)
+
+
+# -----------------------------------------------------------------------------
+# Steps
+# -----------------------------------------------------------------------------
+
+def run_flow(folder, flow_home):
+    """The stock flow from synthesis to the final report, in folder."""
+    log = folder / "make.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}"],
+                                cwd=folder, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        tail = log.read_text(errors="replace").splitlines()[-15:]
+        raise ngspice.SimulationError("the flow failed:\n" + "\n".join(tail))
+
+
+def activity(folder, netlist, pdk_root):
+    """A VCD of the routed netlist over whole conversions, whose codes must be right."""
+    cells = pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    run = folder / "activity"
+    run.mkdir(exist_ok=True)
+    parameters = model.design()
+    parameters.write(run / "model_parameters.txt")
+    trimmed = logic.design_trim()
+    logic.write_words(run / "trim_words.txt", trimmed.words())
+
+    vvp = run / "activity.vvp"
+    logic.compile([cells / "primitives.v", cells / "sky130_fd_sc_hd.v", netlist, logic.MODEL, TESTBENCH], vvp,
+                  defines=["FUNCTIONAL", "UNIT_DELAY="])
+    text = logic.run(vvp, run, ["+model_parameters=model_parameters.txt", "+trim_words=trim_words.txt",
+                                "+record=conversions.txt", "+vcd=activity.vcd"])
+    count = logic.figures(text, ["activity_conversions"])["activity_conversions"]
+    rows = logic.read_conversions(run / "conversions.txt")
+    if len(rows) != count:
+        raise ngspice.SimulationError(f"{len(rows)} conversions recorded, {count} run")
+    wrong = logic.wrong_conversions(rows, parameters.steps, trimmed)
+    if wrong:
+        raise ngspice.SimulationError(f"the routed netlist converted {wrong} of {count} inputs wrongly")
+    return run / "activity.vcd"
+
+
+def timing(folder, odb, library, pdk_root, vcd=None):
+    """One openroad session at one library corner; returns its log."""
+    run = folder / "timing" / library
+    run.mkdir(parents=True, exist_ok=True)
+    rc = RC[library[:2]]
+    variables = dict(os.environ,
+                     SEQUENCER_ODB=str(odb),
+                     SEQUENCER_LIBERTY=str(pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+                                           / f"sky130_fd_sc_hd__{library}.lib"),
+                     SEQUENCER_RCX=str(pdk_root / "sky130A" / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{rc}.calibre"),
+                     SEQUENCER_SDC=str(SDC),
+                     SEQUENCER_REPORTS=str(run))
+    if vcd is not None:
+        variables.update(SEQUENCER_VCD=str(vcd), SEQUENCER_SCOPE=SCOPE)
+    log = run / "openroad.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(TIMING)],
+                                cwd=run, env=variables, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "[ERROR" in text:
+        raise ngspice.SimulationError(f"timing at {library} failed; see {log}")
+    warnings = flow.setup_warnings(text)
+    if warnings:
+        raise ngspice.SimulationError(f"constraints at {library}: {'; '.join(warnings)}")
+    report = run / "valid_to_dac.json"
+    if not report.is_file():
+        raise flow.FlowError(f"timing at {library} left no {report}")
+    return text, report.read_text()
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR/flow)")
+    folder = parser.parse_args().folder
+    if folder is None:
+        folder = environment("SIGNOFF_DIR") / "flow"
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    flow_home, pdk_root = environment("FLOW_HOME"), environment("PDK_ROOT")
+
+    run_flow(folder, flow_home)
+    place = Path("sky130hd") / DESIGN / "base"
+    results, logs, reports = (folder / kind / place for kind in ("results", "logs", "reports"))
+    for path in (results / "6_final.odb", results / "6_final.v", logs / "5_2_route.log", reports / "5_route_drc.rpt"):
+        if not path.is_file():
+            raise flow.FlowError(f"the flow left no {path}")
+
+    violations = flow.route_violations((logs / "5_2_route.log").read_text(), (reports / "5_route_drc.rpt").read_text())
+    netlist = results / "6_final.v"
+    cells = flow.cell_count(netlist.read_text())
+    vcd = activity(folder, netlist, pdk_root)
+
+    # Power is taken at typical from the VCD of 16 conversions of a 0.99 MHz
+    # sine at -1 dBFS. The cells switch without delays there, so glitches in
+    # the accumulator are not counted.
+    odb = results / "6_final.odb"
+    libraries = [*SLOW, *FAST, TYPICAL]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {library: pool.submit(timing, folder, odb, library, pdk_root, vcd if library == TYPICAL else None)
+                   for library in libraries}
+    runs = {library: future.result() for library, future in futures.items()}
+
+    slacks = {library: flow.worst_slacks(runs[library][0]) for library in libraries}
+    delay = max(flow.valid_to_dac(runs[library][1], DAC_PORTS) for library in SLOW)
+    antennas = flow.antenna_violations(runs[TYPICAL][0])
+    power = flow.total_power(runs[TYPICAL][0])
+
+    print(f"route_drc_violations = {violations}")
+    print(f"antenna_violations = {antennas}")
+    for name, group in (("slow", SLOW), ("fast", FAST)):
+        setup, hold = flow.worst_of(slacks, group)
+        print(f"setup_slack_{name}_ns = {setup:.4f}")
+        print(f"hold_slack_{name}_ns = {hold:.4f}")
+    print(f"power_uw = {power * 1e6:.2f}")
+    print(f"valid_to_dac_ns = {delay:.4f}")
+    print(f"converter_delay_margin_ns = {converter.VALID_TO_DAC * 1e9 - delay:.4f}")
+    print(f"cells = {cells}")
+    for library in libraries:
+        print(f"* {library}: setup {slacks[library][0]:.4f} ns, hold {slacks[library][1]:.4f} ns")
+
+
+if __name__ == "__main__":
+    ngspice.bench(main)

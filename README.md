@@ -68,6 +68,7 @@ make layout   # draws hilweigh_cdac into build/layout
 make sim      # converts eight DC inputs at typical on transistors and prints their codes
 make check    # runs the tests, then signoff run on each configuration in signoff/
 make crossed  # each block's shortest bench at the crossed corners, outside CI (make -j3)
+make flow     # places and routes the sequencer into build/flow, prints its slack, delay and power
 ```
 
 `.ci/run` installs what the project uses and calls `make check`.
