@@ -7,12 +7,19 @@ hilweigh_comparator input-referred noise
 * transient, so this is an estimate. A transient finds the decision instant,
 * where the mean of the latch nodes has risen to 0.4 V and the cross-coupled
 * NMOS begin to regenerate, and the integration time T from the clock edge to
-* it. The preamplifier's integrating nodes are then held at their voltages of
-* that instant, so .noise sees the input pair and tail biased as they are
-* when the decision is taken. Their noise currents integrate for T, which is
-* a brick-wall bandwidth of 1/(2T), so the input-referred density is
-* integrated from 1 kHz to 1/(2T). The latch's own noise reaches the input
-* divided by the preamplifier's gain (about 11) and is left out.
+* it. For the preamplifier's share the integrating nodes are then held at
+* their voltages of that instant, so .noise sees the input pair and tail
+* biased as they are when the decision is taken. Their noise currents
+* integrate for T, which is a brick-wall bandwidth of 1/(2T), so the
+* input-referred density is integrated from 1 kHz to 1/(2T).
+
+* The latch's share is a linear time-varying estimate. Charge injected into
+* latchp at 50 ps steps from the clock edge gives the sensitivity of the latch
+* difference at the decision instant, and .noise with both node pairs held at
+* each step's voltages gives the latch nodes' noise current there. The post
+* script sums the white part weighted by the squared sensitivity, takes the
+* flicker part as static over T, and refers the sum to the input through the
+* latch difference per volt of input.
 
 * =============================================================================
 * Supplies and references
@@ -61,16 +68,25 @@ Xvbuf  valid    vssd vssd vddd vddd vclk       sky130_fd_sc_hd__clkbuf_4
 Cvclk  vclk   0  80f
 
 * =============================================================================
-* Decision-instant hold
+* Held points and injection
 * =============================================================================
 
-* The holds are open (1 Tohm) in the transient and closed (1 mohm) for .noise.
-* The sense source gives the difference of the two sides' hold currents.
-Vhip   hip    0  0
-Vhin   hin    0  0
-Rhip   hip    xdut.integp  1e12  noisy=0
-Rhin   hin    xdut.integn  1e12  noisy=0
-Bsense sense  0  v = 1e3*(i(vhip) - i(vhin))
+* The holds are open (1 Tohm) in the transients and closed (1 mohm) for
+* .noise. Each sense source gives the difference of one pair's hold currents.
+Vhip    hip    0  0
+Vhin    hin    0  0
+Rhip    hip    xdut.integp  1e12  noisy=0
+Rhin    hin    xdut.integn  1e12  noisy=0
+Bsense  sense  0  v = 1e3*(i(vhip) - i(vhin))
+
+Vhlp    hlp    0  0
+Vhln    hln    0  0
+Rhlp    hlp    xdut.latchp  1e12  noisy=0
+Rhln    hln    xdut.latchn  1e12  noisy=0
+Blsense lsense 0  v = 1e3*(i(vhlp) - i(vhln))
+
+* 0.1 fC in 12 ps, far below a decision's charge, so the latch stays linear
+Iinject 0  xdut.latchp  pwl(0 0 1 0)
 
 * =============================================================================
 * Run
@@ -84,29 +100,115 @@ tran 2p 6n 0 2p
 let supply     = v(vdda)[0]
 let half       = supply/2
 let latch_mean = (v(xdut.latchp) + v(xdut.latchn))/2
+let latch_diff = v(xdut.latchp) - v(xdut.latchn)
 meas tran clock_edge when v(clk)=$&half rise=1
 meas tran decision   when latch_mean=0.4 rise=1
 meas tran hold_ip    find v(xdut.integp) at=$&decision
 meas tran hold_in    find v(xdut.integn) at=$&decision
+meas tran latch_rest find latch_diff at=$&decision
 let integration_ps = 1e12*(decision - clock_edge)
 let bandwidth      = 1/(2*(decision - clock_edge))
+let stop           = decision + 50p
+let steps          = floor((decision - clock_edge)/50p)
 print integration_ps
+set edge       = $&clock_edge
+set decision   = $&decision
+set bandwidth  = $&bandwidth
+set stop       = $&stop
+set steps      = $&steps
+set latch_rest = $&latch_rest
+set hold_ip    = $&hold_ip
+set hold_in    = $&hold_in
 
-* hold and noise
-alter vhip dc = $&hold_ip
-alter vhin dc = $&hold_in
+* Gains from +-0.1 mV. The preamplifier's gain, which is only reported, is
+* the peak difference of the integrating nodes before the decision instant,
+* because the regenerating latch kicks them back through the hold devices'
+* gate-drain capacitance and reverses their difference by then.
+alter vdm dc = 0.1m
+tran 2p $stop 0 2p
+let latch_diff = v(xdut.latchp) - v(xdut.latchn)
+let integ_diff = v(xdut.integp) - v(xdut.integn)
+meas tran latch_up find latch_diff at=$decision
+meas tran integ_up min  integ_diff from=0 to=$decision
+set latch_up = $&latch_up
+set integ_up = $&integ_up
+
+alter vdm dc = -0.1m
+tran 2p $stop 0 2p
+let latch_diff = v(xdut.latchp) - v(xdut.latchn)
+let integ_diff = v(xdut.integp) - v(xdut.integn)
+meas tran latch_down find latch_diff at=$decision
+meas tran integ_down max  integ_diff from=0 to=$decision
+let decision_gain = (($latch_up) - latch_down)/0.2m
+let preamp_gain   = (integ_down - ($integ_up))/0.2m
+print decision_gain preamp_gain
+echo $&decision_gain > decision_gain.txt
+alter vdm dc = 0
+
+* The held operating points need more Newton steps than the default at
+* ff_hot, and without them they fall back to a transient one.
+option itl1=1000
+
+* The save list would leave .noise with no output, so it is cleared.
+delete all
+
+* latch sensitivity and noise at each step
+echo "* time sensitivity white_density low_density" > latch_steps.txt
+set index = 0
+repeat $steps
+  setplot tran1
+  let start = $edge + ($index + 0.5)*50p
+  let rise  = start + 2p
+  let fall  = start + 10p
+  let end   = start + 12p
+  meas tran held_ip find v(xdut.integp) at=$&start
+  meas tran held_in find v(xdut.integn) at=$&start
+  meas tran held_lp find v(xdut.latchp) at=$&start
+  meas tran held_ln find v(xdut.latchn) at=$&start
+  set start = $&start
+
+  alter vhip dc = $&held_ip
+  alter vhin dc = $&held_in
+  alter vhlp dc = $&held_lp
+  alter vhln dc = $&held_ln
+  alter @iinject[pwl] = [ 0 0 $&start 0 $&rise 1e-5 $&fall 1e-5 $&end 0 ]
+  alter rhip = 1m
+  alter rhin = 1m
+  alter rhlp = 1m
+  alter rhln = 1m
+  * Only the output density is read, so the input source does not matter.
+  noise v(lsense) vdm lin 2 1k 1g
+  setplot previous
+  let low   = onoise_spectrum[0]/1e3
+  let white = onoise_spectrum[1]/1e3
+  set low   = $&low
+  set white = $&white
+
+  alter rhip = 1e12
+  alter rhin = 1e12
+  alter rhlp = 1e12
+  alter rhln = 1e12
+  tran 2p $stop 0 2p
+  let latch_diff = v(xdut.latchp) - v(xdut.latchn)
+  meas tran injected find latch_diff at=$decision
+  let sensitivity = (injected - ($latch_rest))/0.1f
+  echo $start $&sensitivity $white $low >> latch_steps.txt
+  alter @iinject[pwl] = [ 0 0 1 0 ]
+
+  let index = $index + 1
+  set index = $&index
+end
+
+* preamplifier noise
+alter vhip dc = $hold_ip
+alter vhin dc = $hold_in
 alter rhip = 1m
 alter rhin = 1m
 
-* The held operating point needs more Newton steps than the default at
-* ff_hot, and without them it falls back to a transient one.
-option itl1=1000
-delete all
-noise v(sense) vdm dec 20 1k $&bandwidth
-
 * ngspice's inoise_total disagreed with its own spectrum by three orders of
 * magnitude in this deck, so the post script integrates the density.
-setplot noise1
+noise v(sense) vdm dec 20 1k $bandwidth
+setplot previous
 wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -152,6 +152,26 @@ SR latch without a state in reset
    designs apart. The idle power of the whole macro in reset is read from
    sine_tt at tt over one clock period before release (idle_power_uw).
 
+Latch noise referred at the decision instant
+   The first estimate of the latch's share held both node pairs at their
+   voltages of the decision instant, referred the latch's noise current to the
+   integrating nodes and divided it by the preamplifier's gain. The difference
+   of the integrating nodes at that instant gave a gain of 1.4 at ss_hot,
+   because the regenerating latch kicks it back through the hold devices'
+   gate-drain capacitance. Its peak before the decision gives 7.8. With that
+   gain the share was 0.068 mV at ss_hot but 1.11 mV at ss_cold
+   (comparator_noise), because the integrating nodes have fallen to 0.52 V
+   there and the hold devices are close to cut-off at the held point. The
+   bench now injects 0.1 fC into latchp at 50 ps steps from the clock edge,
+   weights the latch nodes' noise current at each step's held point by the
+   sensitivity of the latch difference at the decision instant, and refers
+   the sum to the input through the latch difference per volt of input. The
+   latch's share is then 0.0671 mV at ss_hot, 0.0495 mV at tt, 0.0485 mV at
+   ss_cold and 0.0534 mV at ff_hot, and the total at ss_hot is 0.3935 mV rms.
+   The same weighting applied to the preamplifier in a scratch deck gave
+   0.393 mV for its white noise at ss_hot, against 0.388 mV from the
+   brick-wall estimate that the bench keeps for that share.
+
 1.3  Sampler
 ------------
 

@@ -2,6 +2,9 @@
 # noise.py -- integrated noise from a noise density
 # =============================================================================
 
+import warnings
+from pathlib import Path
+
 import numpy as np
 
 
@@ -38,12 +41,86 @@ def integrated_rms(frequency, density):
     return float(np.sqrt(total))
 
 
-def read_wrdata(path):
-    """Frequency and density columns of an ngspice wrdata file."""
+def latch_share(time, sensitivity, white, low, gain, band):
+    """Input-referred rms of the latch's noise from a linear time-varying estimate.
+
+    At each injection time (s, evenly spaced) sensitivity is the latch difference
+    at the decision instant per coulomb injected into one latch node, and white
+    and low are the latch nodes' differential noise current densities (A per root
+    hertz) at that time's held point, at a white frequency and at band[0]. gain is
+    the latch difference per volt of input. White noise adds as the squared
+    sensitivity times half the power density. Flicker noise is taken as static
+    over the band, so its amplitudes add along the sensitivity, which bounds it
+    from above when the devices' flicker is uncorrelated.
+    """
+    time, sensitivity, white, low = (np.asarray(column, dtype=float) for column in (time, sensitivity, white, low))
+    if time.ndim != 1 or time.size < 2 or any(column.shape != time.shape for column in (sensitivity, white, low)):
+        raise ValueError("the latch record needs four columns of equal length, two rows or more")
+    if not all(np.all(np.isfinite(column)) for column in (time, sensitivity, white, low)):
+        raise ValueError("the latch record holds a value that is not finite")
+    step = np.diff(time)
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
+        raise ValueError("the injection times must rise in even steps")
+    if np.any(white < 0) or np.any(low < 0):
+        raise ValueError("a noise density can't be negative")
+    if not (np.isfinite(gain) and gain > 0):
+        raise ValueError(f"the latch difference per volt of input must be positive and finite, found {gain}")
+    band_low, band_high = band
+    if not 0 < band_low < band_high:
+        raise ValueError(f"the band must be positive and rising, found {band_low} to {band_high}")
+
+    flicker = np.sqrt(np.clip(low ** 2 - white ** 2, 0, None))
+    white_power = np.sum(sensitivity ** 2 * white ** 2 / 2) * step.mean()
+    flicker_power = (np.sum(np.abs(sensitivity) * flicker) * step.mean()) ** 2 * band_low * np.log(band_high / band_low)
+    return float(np.sqrt(white_power + flicker_power) / gain)
+
+
+def read_columns(path, count):
+    """The columns of a numeric table with count columns and two rows or more; lines starting with * are comments."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2, comments="*")
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 2:
-        raise ValueError(f"{path}: expected two columns and two rows or more, found shape {table.shape}")
-    return table[:, 0], table[:, 1]
+    if table.shape[1] != count or table.shape[0] < 2:
+        raise ValueError(f"{path}: expected {count} columns and two rows or more, found shape {table.shape}")
+    return tuple(table.T)
+
+
+def read_wrdata(path):
+    """Frequency and density columns of an ngspice wrdata file."""
+    return read_columns(path, 2)
+
+
+def read_number(path):
+    """The single number in a file that a deck wrote with echo."""
+    try:
+        fields = Path(path).read_text().split()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if len(fields) != 1:
+        raise ValueError(f"{path}: expected one number, found {len(fields)} fields")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise ValueError(f"{path}: {fields[0]!r} is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{path}: {value} is not finite")
+    return value
+
+
+def check_log(path):
+    """Refuse an ngspice log in which an operating point fell back to a transient one.
+
+    The fallback leaves a held point, or a latch, wherever the ramp stopped, so
+    the densities that follow it mean nothing.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not text.strip():
+        raise ValueError(f"{path}: the log is empty")
+    if "transient op started" in text.lower():
+        raise ValueError(f"{path}: an operating point fell back to a transient one")
