@@ -53,18 +53,24 @@ Xbnn    outn    risen   vssa    vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0
 * Valid detector
 * -----------------------------------------------------------------------------
 
-* valid is outp OR outn, delayed by three inverters so that the pair leads
-* valid by more than the decision register's setup time at ff_hot.
-Xvp1    either  outp    vdda    vdda  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series pair, reset edge only
-Xvp2    pending outn    either  vdda  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series pair, reset edge only
-Xvn1    pending outp    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ small load on the output pair
-Xvn2    pending outn    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ small load on the output pair
-Xd1p    delay1  pending vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lead delay
-Xd1n    delay1  pending vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ lead delay
-Xd2p    delay2  delay1  vdda    vdda  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lead delay
-Xd2n    delay2  delay1  vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ lead delay
-Xvip    valid   delay2  vdda    vdda  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drives a clkbuf_4 pin and 20 fF wire
-Xvin    valid   delay2  vssa    vssa  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives a clkbuf_4 pin and 20 fF wire
+* valid is outp OR outn, delayed so that the output pair leads it by more
+* than the decision registers' data path and setup at every corner. The
+* delay sits in two long devices that act on the rising edge of valid alone,
+* so valid still falls within a few gate delays of the clock's fall.
+Xvp1    either  outp    vdda    vdda  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ series pair, reset edge only
+Xvp2    pending outn    either  vdda  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ series pair, reset edge only
+Xvn1    pending outp    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ small load on the output pair
+Xvn2    pending outn    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ small load on the output pair
+Xd1p    delay1  pending vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=1.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the lead on the rise of delay1
+Xd1n    delay1  pending vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast reset edge
+Xd2p    delay2  delay1  vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast reset edge
+Xd2n    delay2  delay1  vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=1.2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the lead on the fall of delay2
+Xd3p    delay3  delay2  vdda    vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ restores the slow edge of delay2
+Xd3n    delay3  delay2  vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ restores the slow edge of delay2
+Xd4p    delay4  delay3  vdda    vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ drives the output inverter
+Xd4n    delay4  delay3  vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ drives the output inverter
+Xvip    valid   delay4  vdda    vdda  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ drives a clkbuf_4 pin and 20 fF wire
+Xvin    valid   delay4  vssa    vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ drives a clkbuf_4 pin and 20 fF wire
 
 * -----------------------------------------------------------------------------
 * SR latch
