@@ -8,6 +8,27 @@ set valid_to_dac    2.5
 set port_budget     [expr {0.2 * $period}]
 
 # -----------------------------------------------------------------------------
+# Lead of the comparator's output pair over valid
+# -----------------------------------------------------------------------------
+
+# Lower bounds (ns) for each group of library corners, held by the comparator's
+# own rows at the matching analog corners. The comparator's schematic gave
+# 1.400 ns at ss_cold, 1.423 ns at ss_hot, 0.695 ns at ff_hot and 0.610 ns at
+# fast process, 1.98 V and -40 C, so the slow bound lies 0.2 ns (14 %) and the
+# fast one 0.11 ns (18 %) under the shortest lead of its group.
+set data_lead_slow  1.2
+set data_lead_fast  0.5
+
+# The timing script names the process of its one library. The flow loads the
+# slow and fast libraries together and repairs against the smaller lead, and
+# the typical library takes it too.
+if {[info exists ::library_process] && $::library_process eq "ss"} {
+    set data_lead $data_lead_slow
+} else {
+    set data_lead [expr {min($data_lead_slow, $data_lead_fast)}]
+}
+
+# -----------------------------------------------------------------------------
 # Clocks
 # -----------------------------------------------------------------------------
 
@@ -49,9 +70,12 @@ set_load 0.005 [all_outputs]
 # Inputs
 # -----------------------------------------------------------------------------
 
-# The output pair settles ahead of valid, by no less than zero as the
-# comparator's own row holds it, and resets on the falling edge of clk.
-set_input_delay -clock valid -max $period                                [get_ports data]
+# The output pair settles data_lead ahead of valid and resets on the falling
+# edge of clk. The lead is measured at the inputs of the core's buffers, while
+# the driving cells add only their load-dependent delay, so the intrinsic
+# delays of buf_2 and clkbuf_4 drop out. At ss_n40C_1v60 a falling buf_2 is
+# 40 ps slower than a rising clkbuf_4, which the margin under the lead covers.
+set_input_delay -clock valid -max [expr {$period - $data_lead}]          [get_ports data]
 set_input_delay -clock valid -min [expr {$period / 2 - $clock_to_valid}] [get_ports data]
 
 # Reset is released just after a rising edge.

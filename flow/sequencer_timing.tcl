@@ -16,6 +16,10 @@ extract_parasitics -ext_model_file $::env(SEQUENCER_RCX)
 write_spef $reports/sequencer.spef
 read_spef  $reports/sequencer.spef
 
+# The constraints take the comparator's lead for this library's process.
+if {![regexp {__(ss|ff|tt)_} [file tail $::env(SEQUENCER_LIBERTY)] -> ::library_process]} {
+    error "no process corner in the library name $::env(SEQUENCER_LIBERTY)"
+}
 set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
 
