@@ -14,15 +14,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hilweigh import converter, flow, logic, model, ngspice
 
-ROOT      = ngspice.ROOT
-DESIGN    = "hilweigh_sequencer"
-CONFIG    = ROOT / "flow" / "config.mk"
-SDC       = ROOT / "flow" / "hilweigh_sequencer.sdc"
-TIMING    = ROOT / "flow" / "sequencer_timing.tcl"
-TESTBENCH = ROOT / "benches" / "sequencer_activity_tb.sv"
-SCOPE     = "sequencer_activity_tb/sequencer"
-DAC_PORTS = [f"{name}[{j}]" for name in ("dp", "dn") for j in range(1, 12)]
-WORKERS   = 2
+ROOT        = ngspice.ROOT
+DESIGN      = "hilweigh_sequencer"
+CONFIG      = ROOT / "flow" / "config.mk"
+SDC         = ROOT / "flow" / "hilweigh_sequencer.sdc"
+TIMING      = ROOT / "flow" / "sequencer_timing.tcl"
+TESTBENCH   = ROOT / "benches" / "sequencer_activity_tb.sv"
+SCOPE       = "sequencer_activity_tb/sequencer"
+DAC_PORTS   = [f"{name}[{j}]" for name in ("dp", "dn") for j in range(1, 12)]
+PHASE_PORTS = ["track", "compare_enable"]
+WORKERS     = 2
 
 # Each library is judged alone. The kit has no 85 C view, so 100 C stands for
 # the hot end of the range, and each process corner is judged at both ends.
@@ -103,10 +104,11 @@ def timing(folder, odb, library, pdk_root, vcd=None):
     warnings = flow.setup_warnings(text)
     if warnings:
         raise ngspice.SimulationError(f"constraints at {library}: {'; '.join(warnings)}")
-    report = run / "valid_to_dac.json"
-    if not report.is_file():
-        raise flow.FlowError(f"timing at {library} left no {report}")
-    return text, report.read_text()
+    reports = [run / "valid_to_dac.json", run / "clock_to_phase.rpt"]
+    for report in reports:
+        if not report.is_file():
+            raise flow.FlowError(f"timing at {library} left no {report}")
+    return text, *(report.read_text() for report in reports)
 
 
 # -----------------------------------------------------------------------------
@@ -146,7 +148,8 @@ def main():
     runs = {library: future.result() for library, future in futures.items()}
 
     slacks = {library: flow.worst_slacks(runs[library][0]) for library in libraries}
-    delay = max(flow.valid_to_dac(runs[library][1], DAC_PORTS) for library in SLOW)
+    delay = max(flow.launch_delay(runs[library][1], "valid", "rise", DAC_PORTS) for library in SLOW)
+    phase = max(flow.report_delay(runs[library][2], "clk", "fall", PHASE_PORTS) for library in SLOW)
     antennas = flow.antenna_violations(runs[TYPICAL][0])
     power = flow.total_power(runs[TYPICAL][0])
 
@@ -159,6 +162,8 @@ def main():
     print(f"power_uw = {power * 1e6:.2f}")
     print(f"valid_to_dac_ns = {delay:.4f}")
     print(f"converter_delay_margin_ns = {converter.VALID_TO_DAC * 1e9 - delay:.4f}")
+    print(f"clock_to_phase_ns = {phase:.4f}")
+    print(f"converter_phase_margin_ns = {converter.CLOCK_TO_OUT * 1e9 - phase:.4f}")
     print(f"cells = {cells}")
     for library in libraries:
         print(f"* {library}: setup {slacks[library][0]:.4f} ns, hold {slacks[library][1]:.4f} ns")

@@ -31,7 +31,7 @@ report_parasitic_annotation
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 
 # -----------------------------------------------------------------------------
-# Slack and the delay from valid to the DAC controls
+# Slack, and the delays to the DAC controls and the phases
 # -----------------------------------------------------------------------------
 
 report_worst_slack -max -digits 4
@@ -39,6 +39,8 @@ report_worst_slack -min -digits 4
 
 report_checks -path_delay max -from [get_clocks valid] -to $dac_pins -group_path_count 100 -endpoint_path_count 1 \
     -format json > $reports/valid_to_dac.json
+report_checks -path_delay max -from [get_clocks clk] -to [get_ports {track compare_enable}] -group_path_count 10 \
+    -endpoint_path_count 1 -format full -digits 4 > $reports/clock_to_phase.rpt
 
 report_checks -path_delay max -group_path_count 10 -format full_clock_expanded -fields {slew capacitance fanout} \
     -digits 3 > $reports/setup.rpt

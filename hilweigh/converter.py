@@ -13,8 +13,8 @@ from . import ngspice, trim
 
 CLOCK_PERIOD  = 1 / 28e6         # s, master clock
 CYCLES        = 14               # clock cycles a conversion
-VALID_TO_DAC  = 2.5e-9           # s, routed sequencer delay from valid to dp and dn
-CLOCK_TO_OUT  = 1.0e-9           # s, sequencer delay from a clock edge to track and compare_enable
+VALID_TO_DAC  = 2.34e-9          # s, routed slow-corner delay from valid to dp and dn
+CLOCK_TO_OUT  = 2.26e-9          # s, routed slow-corner delay from the clock's fall to track and compare_enable
 EDGE          = 200e-12          # s, bench clock edges
 RESET_CYCLES  = 1                # clock cycles of reset after power-up
 VCM           = 0.9              # V

@@ -74,8 +74,8 @@ def setup_warnings(log):
     return re.findall(r"(?m)^Warning: There (?:is|are) \d+ .*$", log)
 
 
-def valid_to_dac(report, ports=None):
-    """Longest delay (ns) from the valid edge to a DAC control port, from report_checks -format json.
+def launch_delay(report, clock, edge, ports=None):
+    """Longest delay (ns) from an edge of clock to an output port, from report_checks -format json.
 
     Every port in ports must have its path in the report.
     """
@@ -83,18 +83,49 @@ def valid_to_dac(report, ports=None):
         checks = json.loads(report)["checks"]
         delays = {}
         for check in checks:
-            if check["source_clock"] != "valid" or check["source_clock_edge"] != "rise":
-                raise FlowError(f"path to {check['endpoint']} starts from {check['source_clock']}, not valid")
-            edge = check["source_clock_path"][0]["arrival"]
-            delay = (check["data_arrival_time"] - edge) * 1e9
+            if check["source_clock"] != clock or check["source_clock_edge"] != edge:
+                raise FlowError(f"path to {check['endpoint']} starts from the {check['source_clock_edge']} edge "
+                                f"of {check['source_clock']}, not the {edge} edge of {clock}")
+            start = check["source_clock_path"][0]["arrival"]
+            delay = (check["data_arrival_time"] - start) * 1e9
             delays[check["endpoint"]] = max(delay, delays.get(check["endpoint"], delay))
     except (ValueError, KeyError, IndexError, TypeError) as error:
         raise FlowError(f"unreadable timing report ({error})") from None
     if not delays:
-        raise FlowError("no path from valid to the DAC controls")
+        raise FlowError(f"no path from {clock} to the ports")
     missing = sorted(set(ports or ()) - set(delays))
     if missing:
-        raise FlowError(f"no path from valid to {', '.join(missing)}")
+        raise FlowError(f"no path from {clock} to {', '.join(missing)}")
+    return max(delays.values())
+
+
+def report_delay(report, clock, edge, ports=None):
+    """Longest delay (ns) from an edge of clock to an output port, from report_checks -format full.
+
+    The JSON report gives times to four significant digits, 10 ps after the
+    clock's fall, so paths that start there are read from the full report.
+    Every port in ports must have its path in the report.
+    """
+    delays = {}
+    for block in re.split(r"(?m)^Startpoint:", report)[1:]:
+        endpoint = re.search(r"(?m)^Endpoint: (\S+)", block)
+        launch = re.search(r"(?m)^\s*\S+\s+(\S+)\s+clock (\S+) \((rise|fall) edge\)\s*$", block)
+        arrival = re.search(r"(?m)^\s*(\S+)\s+data arrival time\s*$", block)
+        if not (endpoint and launch and arrival):
+            raise FlowError("a path of the timing report has no endpoint, launch edge or arrival")
+        if launch[2] != clock or launch[3] != edge:
+            raise FlowError(f"path to {endpoint[1]} starts from the {launch[3]} edge of {launch[2]}, "
+                            f"not the {edge} edge of {clock}")
+        try:
+            delay = float(arrival[1]) - float(launch[1])
+        except ValueError:
+            raise FlowError(f"unreadable times {launch[1]!r} and {arrival[1]!r} on the path to {endpoint[1]}") from None
+        delays[endpoint[1]] = max(delay, delays.get(endpoint[1], delay))
+    if not delays:
+        raise FlowError(f"no path from {clock} in the timing report")
+    missing = sorted(set(ports or ()) - set(delays))
+    if missing:
+        raise FlowError(f"no path from {clock} to {', '.join(missing)}")
     return max(delays.values())
 
 

@@ -7,8 +7,8 @@ import os
 
 import pytest
 
-from hilweigh.flow import (FlowError, antenna_violations, cell_count, route_violations, setup_warnings,
-                           total_power, valid_to_dac, worst_of, worst_slacks)
+from hilweigh.flow import (FlowError, antenna_violations, cell_count, launch_delay, report_delay, route_violations,
+                           setup_warnings, total_power, worst_of, worst_slacks)
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -88,8 +88,12 @@ def test_setup_warnings():
 
 
 # -----------------------------------------------------------------------------
-# Valid to the DAC controls
+# Valid to the DAC controls, clock to the phases
 # -----------------------------------------------------------------------------
+
+def valid_to_dac(report, ports=None):
+    return launch_delay(report, "valid", "rise", ports)
+
 
 def test_valid_to_dac_known():
     assert valid_to_dac(case("sequencer_valid_to_dac.json"), ["dp[3]", "dn[7]"]) == pytest.approx(2.1)
@@ -118,6 +122,33 @@ def test_valid_to_dac_refused():
     for text in ("", '{"checks": []}', case("sequencer_valid_to_dac.json")[:200]):
         with pytest.raises(FlowError):
             valid_to_dac(text)
+
+
+def test_clock_to_phase_known():
+    report = case("sequencer_clock_to_phase.rpt")
+    assert report_delay(report, "clk", "fall", ["track", "compare_enable"]) == pytest.approx(2.2622, abs=1e-6)
+
+
+def test_clock_to_phase_both_orders():
+    blocks = case("sequencer_clock_to_phase.rpt").split("Startpoint:")[1:]
+    reversed_report = "".join("Startpoint:" + block for block in reversed(blocks))
+    assert report_delay(reversed_report, "clk", "fall") == pytest.approx(2.2622, abs=1e-6)
+    shorter = case("sequencer_clock_to_phase.rpt").replace("20.1192   data arrival time", "19.9000   data arrival time")
+    assert report_delay(shorter, "clk", "fall") == pytest.approx(2.2230, abs=1e-6)
+
+
+def test_clock_to_phase_refused():
+    report = case("sequencer_clock_to_phase.rpt")
+    with pytest.raises(FlowError):
+        report_delay(report, "clk", "rise")
+    with pytest.raises(FlowError):
+        report_delay(report, "valid", "fall")
+    with pytest.raises(FlowError):
+        report_delay(report, "clk", "fall", ["track", "compare_enable", "done"])
+    for text in ("", "Startpoint: track\n", report.replace("20.1192   data arrival time", "x   data arrival time"),
+                 report.replace("data arrival time", "arrival")):
+        with pytest.raises(FlowError):
+            report_delay(text, "clk", "fall")
 
 
 # -----------------------------------------------------------------------------
