@@ -24,6 +24,57 @@ First conversion tracked for 1 T
    tracking (a smoke run of the RTL in ngspice showed 71.4 ns of track after the
    fix).
 
+Setup of the decision registers
+   The first routed sequencer (sequencer_flow, each library judged alone with
+   a 5 % derate) missed setup by 0.879 ns at ss_n40C_1v60 and by 0.205 ns at
+   ff_n40C_1v95. The failing path ran from data through a buffer tree and the
+   enable mux to the D pin of a valid-clocked decision register (1.25 ns and
+   0.34 ns of setup at slow) against 0.71 ns of valid's clock tree, and the
+   constraints took data as changing with valid. The comparator's three
+   inverters behind its NOR gave a lead of only 317 ps at ss_cold, 298 ps at
+   ss_hot and 158 ps at ff_hot (comparator_sequence, schematic).
+
+   The valid chain now holds a long pull-up in its first inverter and a long
+   pull-down in its second (0.42/1.2 um), which slow only the rising edge of
+   valid, and two minimum inverters that restore the edge. The preamplifier,
+   latch, output pair, NOR and SR latch are unchanged, so the load on the
+   output pair, and with it offset, noise and kickback, stay as they were.
+   The results of comparator_sequence and comparator_floating (signoff sim,
+   schematic) are listed in the next table.
+
+   ==================  =========  ============  ===========  ==============
+   Corner              Lead (ps)  Clock to      1-0-1        Floating input
+                                  valid (ns)    errors       errors
+   ==================  =========  ============  ===========  ==============
+   ss_cold             1400       3.921         0            0
+   ss_hot              1423       4.032         0            not run
+   tt                  918        3.022         0            not run
+   ff_hot              695        2.656         0            0
+   ff_hot at -40 C     610        2.360         0            not run
+   ==================  =========  ============  ===========  ==============
+
+   The kick on the floating top plates stayed at 0.206 mV at ss_cold and
+   0.102 mV at ff_hot. The comparator takes 0.980 pJ a decision at tt against
+   0.946 pJ, from the crowbar current of the slow edges, and its idle current
+   at ff_hot is unchanged at 342 nA.
+
+   The sequencer's constraints take the lead as the input delay of data against
+   valid, 1.2 ns at the slow libraries and 0.5 ns at the fast and typical ones,
+   and the rows comparator_data_lead_slow, comparator_data_lead_fast and
+   comparator_data_lead_fast_cold hold the comparator to them. The flow repairs
+   against the smaller of the two. The flow bench then gave a setup slack of
+   +0.160 ns at slow and +0.302 ns at fast. The worst slow path is now valid to
+   dp[10] (2.340 ns against 2.5 ns), while the data path meets with 0.288 ns at
+   ss_n40C_1v60 (report_checks from data on the same routed netlist, in a
+   separate OpenROAD session). Valid to dp and dn went from 2.28 to 2.34 ns and
+   the delay from the clock's fall to track and compare_enable from 2.26 to
+   2.25 ns, because the repair placed the cells differently.
+
+   The converter runs now delay dp and dn by 2.34 ns and track and
+   compare_enable by 2.26 ns, the routed slow-corner figures rounded up to
+   10 ps, in place of 2.5 and 1.0 ns. No converter bench has been run with the
+   new comparator or these delays.
+
 1.2  Comparator
 ---------------
 

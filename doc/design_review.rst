@@ -41,8 +41,10 @@ not covered yet, and signoff/pending lists them.
      - high
      - The register takes its data from the comparator's output pair (``data`` of the
        sequencer is the buffered ``outp``), and valid is delayed behind the pair.
-     - Rows ``comparator_sequence`` and ``comparator_data_lead`` (bench
-       comparator_sequence, ss_cold and ff_hot). The planted fault
+     - Row ``comparator_sequence`` (bench comparator_sequence, ss_cold and
+       ff_hot). Rows ``comparator_data_lead_slow``, ``comparator_data_lead_fast``
+       and ``comparator_data_lead_fast_cold`` hold the lead that the sequencer's
+       constraints assume at slow and fast process. The planted fault
        comparator_outputs_crossed must fail the first. Row
        ``comparator_floating_input`` (bench comparator_floating) repeats 0.5 mV
        decisions of either sign on floating top plates after large moves.
@@ -114,8 +116,10 @@ not covered yet, and signoff/pending lists them.
    * - R11
      - 1.5 ns from valid to the DAC drivers is too short for a routed path.
      - low
-     - 2.5 ns in the transistor runs until the routed figure exists.
-     - hilweigh/converter.py sets 2.5 ns. The flow's slack rows are pending.
+     - The transistor runs take the routed slow-corner delays, rounded up.
+     - Rows ``sequencer_valid_to_dac``, ``sequencer_converter_delay`` and
+       ``sequencer_converter_phase_delay`` and the slack rows of bench
+       sequencer_flow.
    * - R12
      - The bridge's top plate, reached through metal4 over its own plate, and a
        top-plate strap over an LSB unit couple about 0.4 fF into an LSB
