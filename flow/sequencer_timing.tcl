@@ -16,6 +16,10 @@ extract_parasitics -ext_model_file $::env(SEQUENCER_RCX)
 write_spef $reports/sequencer.spef
 read_spef  $reports/sequencer.spef
 
+# The constraints take the comparator's lead for this library's process.
+if {![regexp {__(ss|ff|tt)_} [file tail $::env(SEQUENCER_LIBERTY)] -> ::library_process]} {
+    error "no process corner in the library name $::env(SEQUENCER_LIBERTY)"
+}
 set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
 
@@ -27,7 +31,7 @@ report_parasitic_annotation
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 
 # -----------------------------------------------------------------------------
-# Slack and the delay from valid to the DAC controls
+# Slack, and the delays to the DAC controls and the phases
 # -----------------------------------------------------------------------------
 
 report_worst_slack -max -digits 4
@@ -35,6 +39,8 @@ report_worst_slack -min -digits 4
 
 report_checks -path_delay max -from [get_clocks valid] -to $dac_pins -group_path_count 100 -endpoint_path_count 1 \
     -format json > $reports/valid_to_dac.json
+report_checks -path_delay max -from [get_clocks clk] -to [get_ports {track compare_enable}] -group_path_count 10 \
+    -endpoint_path_count 1 -format full -digits 4 > $reports/clock_to_phase.rpt
 
 report_checks -path_delay max -group_path_count 10 -format full_clock_expanded -fields {slew capacitance fanout} \
     -digits 3 > $reports/setup.rpt
