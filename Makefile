@@ -9,9 +9,9 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 RTL     := rtl/hilweigh_sequencer.sv
 VVP     := $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: all rtl layout test check sim crossed clean
+.PHONY: all rtl model layout test check sim crossed clean
 
-all: rtl layout
+all: rtl model layout
 
 # -----------------------------------------------------------------------------
 # Sequencer for the transistor runs
@@ -22,6 +22,23 @@ rtl: $(VVP)
 $(VVP): $(RTL) benches/sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Real-number model with the sequencer, for the model benches
+# -----------------------------------------------------------------------------
+
+MODEL_SOURCES := rtl/hilweigh_model.sv $(RTL) benches/model_converter.sv
+MODEL         := $(BUILD)/model/model_converter
+
+model: $(MODEL)
+
+# Every delay of the model is positive, so Verilator may leave out zero-delay
+# scheduling.
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p $(dir $@)
+	verilator --binary --timing --no-sched-zero-delay -O3 --top-module model_converter \
+	    --Mdir $(BUILD)/model/obj -o ../model_converter $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 \
+	    || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Drawn DAC
@@ -41,10 +58,10 @@ $(LAYOUT): layout/hilweigh_cdac.tcl
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
-check: rtl layout test
+check: rtl model layout test
 	@failed=""; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
@@ -57,7 +74,7 @@ check: rtl layout test
 # -----------------------------------------------------------------------------
 
 # Eight DC inputs converted at typical on transistors, with their codes.
-sim: rtl layout
+sim: rtl model layout
 	signoff sim signoff/hilweigh.toml dc_error --corner tt
 
 # Each block's shortest bench at the crossings of the specification's ranges.

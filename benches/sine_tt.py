@@ -3,7 +3,6 @@
 # sine_tt.py -- 64-sample sine converted on transistors after trim
 # =============================================================================
 
-import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hilweigh import converter, dacsteps, ngspice, power, sampling, sar, spectrum, trim
+from hilweigh import blocks, converter, model, ngspice, power, spectrum
 
 SAMPLES    = 64
 SEGMENTS   = 8
@@ -26,11 +25,8 @@ def main():
     per_segment = SAMPLES // SEGMENTS
 
     # weights from the model at the trim condition
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        steps = pool.submit(dacsteps.measure, condition, condition.folder / "dac_steps_trim", 1.8, 27)
-        held = pool.submit(sampling.measure, condition, condition.folder / "sampling_trim", 1.8, 27)
-    ramp = trim.Ramp().inputs()
-    fitted = trim.fit(sar.convert(np.polyval(held.result(), ramp), steps.result()))
+    at_trim = blocks.measure(condition, condition.folder / "blocks_trim", blocks.TRIM_VDD, blocks.TRIM_TEMP)
+    fitted = model.fit(at_trim, condition.folder / "fit")
 
     # segments from reset, side by side
     jobs = []

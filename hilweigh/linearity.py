@@ -51,3 +51,20 @@ def code_density(codes, per_lsb):
     inl = np.cumsum(dnl)
     inl -= np.linspace(inl[0], inl[-1], inl.size)
     return Linearity(dnl, inl)
+
+
+def offset_lsb(codes, inputs):
+    """Mean of code less ideal code (LSB) over the samples of a ramp that give inner codes.
+
+    The end codes collect the overdrive, so they are left out.
+    """
+    codes = np.asarray(codes)
+    inputs = np.asarray(inputs, dtype=float)
+    if codes.ndim != 1 or codes.shape != inputs.shape or codes.size == 0:
+        raise ValueError("codes and inputs must be non-empty records of equal length")
+    if not np.all(np.isfinite(inputs)):
+        raise ValueError("inputs must be finite")
+    inner = (codes > 0) & (codes < sar.CODES - 1)
+    if not inner.any():
+        raise ValueError("no sample gives an inner code")
+    return float(np.mean(codes[inner] - sar.ideal_code(inputs[inner])))

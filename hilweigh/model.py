@@ -3,13 +3,16 @@
 # =============================================================================
 
 import dataclasses
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import plan, sar
+from . import converter, ngspice, plan, sar, trim
 
 CLOCK_TO_VALID = 3.0e-9          # s, design value of the comparator's clock to valid
+BINARY         = ngspice.ROOT / "build" / "model" / "model_converter"
+DC_POINTS      = -0.8752 + 0.25 * np.arange(8)   # V differential, the eight points of the DC-error test
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,3 +63,45 @@ def design():
     """The capacitor plan's steps with a linear, noiseless sampler and comparator, for the logic benches."""
     return Parameters(gain=(0.0, 1.0, 0.0, 0.0), sampled_noise=0.0, comparator_offset=0.0, comparator_noise=0.0,
                       clock_to_valid=CLOCK_TO_VALID, steps=tuple(plan.Plan().steps()), residues=(0.0,) * sar.DECISIONS)
+
+
+# -----------------------------------------------------------------------------
+# Model runs
+# -----------------------------------------------------------------------------
+
+def run(folder, parameters, trimmed, inputs, seed):
+    """Convert inputs (V differential) with the model and the sequencer RTL, with noise drawn from seed.
+
+    Returns the conversions as converter.read_conversions reads them, dout checked
+    against the Python accumulator.
+    """
+    if not BINARY.is_file():
+        raise ngspice.SimulationError(f"{BINARY} is missing: run 'make model' first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    inputs = np.atleast_1d(np.asarray(inputs, dtype=float))
+    parameters.write(folder / "model_parameters.txt")
+    (folder / "trim_words.txt").write_text("".join(f"{word:04x}\n" for word in trimmed.words()))
+    np.savetxt(folder / "inputs.txt", inputs, fmt="%.12e")
+    (folder / "conversions.txt").unlink(missing_ok=True)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run([str(BINARY), f"+seed={seed}"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    if status != 0 or "%Error" in text or "%Fatal" in text:
+        failure = next((line.strip() for line in text.splitlines() if "%Fatal" in line or "%Error" in line), f"exit {status}")
+        raise ngspice.SimulationError(f"model run in {folder} failed: {failure}")
+    return converter.read_conversions(folder, inputs.size, trimmed)
+
+
+def design_trim(parameters):
+    """Weights and offset that the steps alone imply, rounded to the pin format."""
+    steps = np.asarray(parameters.steps)
+    return trim.rounded(trim.Trim(tuple(sar.design_weights(steps)), sar.design_offset(steps)))
+
+
+def fit(parameters, folder, seed=1):
+    """Trim words fitted to the model's decisions on the tester ramp, as the tester fits a part."""
+    ramp = trim.Ramp()
+    found = run(folder, parameters, design_trim(parameters), ramp.inputs(), seed)
+    return trim.fit(found.decisions, ramp)

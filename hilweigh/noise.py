@@ -2,7 +2,13 @@
 # noise.py -- integrated noise from a noise density
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
+
+from . import ngspice
+
+DECK = ngspice.ROOT / "benches" / "comparator_noise.sp"
 
 
 def integrated_rms(frequency, density):
@@ -47,3 +53,12 @@ def read_wrdata(path):
     if table.shape[1] != 2 or table.shape[0] < 2:
         raise ValueError(f"{path}: expected two columns and two rows or more, found shape {table.shape}")
     return table[:, 0], table[:, 1]
+
+
+def comparator_estimate(condition, folder, vdd=None, temp=None):
+    """Comparator input-referred noise (V rms), the .noise estimate of the comparator_noise deck at one condition."""
+    lines = DECK.read_text().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError(f"{DECK} does not end in .end")
+    ngspice.run(folder, "comparator noise estimate", "\n".join(lines[1:-1]), condition, vdd, temp)
+    return integrated_rms(*read_wrdata(Path(folder) / "noise_density.txt"))

@@ -66,10 +66,22 @@ module hilweigh_model #(
     // -------------------------------------------------------------------------
 
     // $dist_normal draws whole numbers, so it is scaled from a sigma of 10^6.
+    // A +seed plusarg replaces SEED, so that one build serves every run.
+    // The seeds are public because a build by Verilator 5.046 took them for
+    // outputs of $dist_normal alone and reset them to zero before every draw,
+    // so that every sample drew the same noise.
     localparam real SCALE = 1.0e6;
 
-    integer sampler_seed    = SEED;
-    integer comparator_seed = SEED + 7919;
+    integer seed;
+    integer sampler_seed    /* verilator public_flat_rw */;
+    integer comparator_seed /* verilator public_flat_rw */;
+
+    initial begin
+        if (!$value$plusargs("seed=%d", seed))
+            seed = SEED;
+        sampler_seed    = seed;
+        comparator_seed = seed + 7919;
+    end
 
     // -------------------------------------------------------------------------
     // Sampler

@@ -64,3 +64,32 @@ def test_garbled_record_fails(codes, words):
 def test_coarse_ramp_refused():
     with pytest.raises(ValueError, match="coarse"):
         linearity.code_density(converter(np.ones(sar.CODES - 2)), 16)
+
+
+# -----------------------------------------------------------------------------
+# Offset
+# -----------------------------------------------------------------------------
+
+RAMP = (np.arange(-520 * PER_LSB, 520 * PER_LSB) + 0.5) / PER_LSB * sar.LSB
+
+
+@pytest.mark.parametrize("shift", [1.25, -1.25, 0.0])
+def test_known_offset(shift):
+    codes = np.clip(np.floor(sar.ideal_code(RAMP) + shift + 0.5), 0, sar.CODES - 1).astype(int)
+    assert linearity.offset_lsb(codes, RAMP) == pytest.approx(shift, abs=0.02)
+
+
+def test_gain_error_alone_reads_no_offset():
+    codes = np.clip(np.floor(sar.ideal_code(1.01 * RAMP) + 0.5), 0, sar.CODES - 1).astype(int)
+    assert linearity.offset_lsb(codes, RAMP) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("codes, inputs, words", [
+    (np.array([5, 6]), np.array([0.0]), "equal length"),
+    (np.array([], dtype=int), np.array([]), "equal length"),
+    (np.array([0, 1023]), np.array([-1.1, 1.1]), "no sample"),
+    (np.array([5, 6]), np.array([0.0, np.nan]), "finite"),
+])
+def test_garbled_offset_record_fails(codes, inputs, words):
+    with pytest.raises(ValueError, match=words):
+        linearity.offset_lsb(codes, inputs)

@@ -95,6 +95,15 @@ def test_sndr_of_quantized_codes():
     assert 55 < spectrum.sndr_db(codes, 31) < 65
 
 
+def test_sndr_of_the_model_record():
+    # 10-bit codes of a -1 dBFS sine, 2027 cycles in 4096 samples: 6.02 N + 1.76 - 1 dB
+    peak = 512 * 10 ** (-1 / 20)
+    codes = np.round(512 + peak * np.sin(2 * np.pi * 2027 * np.arange(4096) / 4096 + 0.3))
+    assert spectrum.sndr_db(codes, 2027) == pytest.approx(6.02 * 10 + 1.76 - 1, abs=0.3)
+    halved = np.round(512 + peak / 2 * np.sin(2 * np.pi * 2027 * np.arange(4096) / 4096 + 0.3))
+    assert spectrum.sndr_db(codes, 2027) - spectrum.sndr_db(halved, 2027) == pytest.approx(6.02, abs=0.3)
+
+
 def test_sndr_wrong_bin_is_refused():
     with pytest.raises(ValueError):
         spectrum.sndr_db(tone(CYCLES, PEAK), 101)
