@@ -72,6 +72,12 @@ Rhip   hip    xdut.integp  1e12  noisy=0
 Rhin   hin    xdut.integn  1e12  noisy=0
 Bsense sense  0  v = 1e3*(i(vhip) - i(vhin))
 
+* With mismatch (sample 5 at ss_hot) the held operating point still fell back
+* to a transient one, and the density then read volts. A 1 Tohm shunt from
+* every node to ground lets it converge and moved the integration time by
+* 0.04 %.
+.options rshunt=1e12
+
 * =============================================================================
 * Run
 * =============================================================================

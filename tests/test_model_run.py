@@ -1,5 +1,5 @@
 # =============================================================================
-# test_model.py -- the real-number model run with the sequencer RTL
+# test_model_run.py -- the real-number model run with the sequencer RTL
 # =============================================================================
 
 import dataclasses
