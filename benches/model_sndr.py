@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hilweigh import blocks, model, ngspice, sar, spectrum
+from hilweigh import blocks, model, ngspice, spectrum
 
 SAMPLES   = 4096
 CYCLES    = 2027                                 # prime, 0.990 MHz at 2 MS/s
@@ -39,8 +39,6 @@ def main():
     print(f"step_sum_v = {steps[1:].sum():.5f}")
     print(f"residue_max = {np.abs(at_corner.residues).max():.2e}")
     print(f"trim_offset_lsb = {fitted.offset:.4f}")
-    print(f"weight_11_lsb = {fitted.weights[11]:.4f}")
-    print(f"design_weight_11_lsb = {sar.design_weights(steps)[11]:.4f}")
 
 
 if __name__ == "__main__":

@@ -119,7 +119,9 @@ hilweigh/trim.py, and the benches use the same function.
 
 The figures are listed in section 4 of the README, each with the run that
 made it and whether it comes from the schematic, the extracted DAC or the
-model. The model is still an ideal quantizer fed by block runs of the core.
+model. The model is the real-number model of the analog core, with parameters
+from block runs at each corner and at the trim condition (design notes,
+section 4).
 
 The drawn DAC is shown in doc/figures/hilweigh_cdac_layout.png, drawn by
 tools/layout_png.py from the GDS that `make layout` writes.

@@ -463,3 +463,76 @@ ff, passives high  -82.00            0
 Every crossing meets the specification's -66 dBc and the project's zero wrong
 decisions. The largest kick on the floating top plates was 0.29 mV, at fast
 process, 1.62 V and -40 C.
+
+4  Real-number model
+====================
+
+rtl/hilweigh_model.sv holds the analog core in real numbers, and
+benches/model_converter.sv runs it with the sequencer RTL in a Verilator build
+(`make model`). Every model bench measures the parameters from block runs at
+the trim condition (1.8 V, 27 C, same process and mismatch sample) and at the
+corner, fits the trim words to the model's decisions on the tester ramp at the
+trim condition, and then converts at the corner with dout from the RTL. At tt
+the two conditions are one and are measured once. The parameters and their
+runs (hilweigh/blocks.py) are listed in the next table.
+
+==================  ==============================================================
+Parameter           Block run
+==================  ==============================================================
+Held-voltage cubic  Core deck, five levels (-1.05, -0.6, +0.6, +1.05 and 0 V)
+                    each tracked for 2 T and read 15 ns after the sampling
+                    instant, least-squares cubic
+kT/C noise          Core deck, 15 fC into topp and out of topn in hold. The
+                    difference moves by 15 fC (1/Cp + 1/Cn), and the noise is
+                    the square root of kT times that sum
+DAC steps           Core deck, the eleven moves from the balanced top plate,
+                    45 ns apart, from 1 ns before a move to 44 ns after it
+Settling residue    Core deck, the share of each move missing 28.2 ns after it
+                    reaches the driver inputs (T less the 5 ns clock-to-valid
+                    budget and the 2.5 ns from valid to the DAC)
+Comparator offset   The offset search of comparator_offset_drift, sign reversed
+Comparator noise    The .noise estimate of comparator_noise (preamplifier alone)
+Clock to valid      The 5 ns budget, not measured
+==================  ==============================================================
+
+The sampler is a static transfer, so the switch's distortion at 0.99 MHz
+appears only in switch_thd on the schematic. The comparator has no memory and
+no kickback in the model, and its noise is the estimate's. The settling
+residue was below 2e-6 of each step at ss_hot and tt, because the moves settle
+to 0.25 LSB within 9 ns (settling bench).
+
+A core deck spends about 8 CPU seconds on the models and the operating point
+before its first time step, so the sampler levels, the moves and the charge
+share one deck a condition, and the levels went from nine to five.
+
+Same kT/C noise at every sample
+   The Verilator build treated the sampler's seed as an output of $dist_normal
+   alone and made it a local set to zero before every draw, so every sample
+   drew the same noise and the code of a constant input never moved
+   (tests/test_model_run.py). The comparator's seed, read after a delay, was
+   kept. Both seeds are now public to Verilator, and the codes of a constant
+   input with 2 LSB of sampled noise spread by 2.06 LSB.
+
+Noise estimate under mismatch
+   At mismatch sample 5 of ss_hot the held operating point of the noise
+   estimate fell back to a transient one, and the integrated noise read
+   30.9 V. A 1 Tohm shunt from every node to ground lets it converge
+   (0.386 mV), and the nominal figure at ss_hot stays at 0.3877 mV.
+
+Planted fault of the model
+   Sizing slips in the sampler, the driver and the comparator moved the
+   model's SNDR at ss_hot by at most 0.3 dB in scratch runs of the core deck
+   with the nominal comparator figures, because the 2 T track and the fast
+   moves absorb them. The N-side boost capacitor at about 50, 32 or 18 fF
+   instead of 300 fF gave 58.09, 57.99 and 58.08 dB, the N-side switch with its
+   body on vssa 57.93 dB, and the C11 driver sized for 4 units 58.16 dB. At
+   about 8 fF the N side no longer tracked at -1.05 V (sampler gain 1.107),
+   which the block run refuses. The model crosses 55 dB at about 1.1 mV of
+   comparator noise, but the noise estimate stayed below 0.76 mV with the hold
+   devices 0.6 um wide and below 0.55 mV for the other sizes tried. A tail
+   5 um long, an input pair 5 um long or 0.42 um wide, and hold devices 5 um
+   long left no decision within the estimate's 6 ns. The planted fault
+   therefore crosses the control inputs of the drivers of decisions 7 and 6
+   (tests/faults/driver_controls_crossed.patch). The larger move then comes
+   second and leaves -4.9 LSB of redundancy, and model_sndr gave 48.9 dB at
+   ss_hot on a patched copy.
