@@ -75,7 +75,8 @@ Bsense sense  0  v = 1e3*(i(vhip) - i(vhin))
 * With mismatch (sample 5 at ss_hot) the held operating point still fell back
 * to a transient one, and the density then read volts. A 1 Tohm shunt from
 * every node to ground lets it converge and moved the integration time by
-* 0.04 %.
+* 0.04 %. Seven of 20 samples of the fast process at 1.8 V and 27 C needed
+* more gmin steps and a gmin of 100 pS as well (below).
 .options rshunt=1e12
 
 * =============================================================================
@@ -106,7 +107,7 @@ alter rhin = 1m
 
 * The held operating point needs more Newton steps than the default at
 * ff_hot, and without them it falls back to a transient one.
-option itl1=1000
+option itl1=5000 gminsteps=100 srcsteps=100 gmin=1e-10
 delete all
 noise v(sense) vdm dec 20 1k $&bandwidth
 

@@ -5,6 +5,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -52,8 +53,10 @@ def main():
     transistors = np.array([found.codes[-1] for found in points])
     transistors_exact = trim.exact(decisions, fitted, resolved)
 
-    # the model at the corner, dout from the sequencer RTL
-    found = model.run(condition.folder / "model_points", at_corner, fitted, POINTS, SEED)
+    # The model at the corner, dout from the sequencer RTL. Its noise is left
+    # out, because the transistors' devices are silent in a transient.
+    silent = dataclasses.replace(at_corner, sampled_noise=0.0, comparator_noise=0.0)
+    found = model.run(condition.folder / "model_points", silent, fitted, POINTS, SEED)
     model_codes = found.codes
     model_exact = trim.exact(found.decisions, fitted, found.resolved)
     ideal = sar.ideal_code(POINTS)

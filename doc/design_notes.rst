@@ -517,7 +517,18 @@ Noise estimate under mismatch
    At mismatch sample 5 of ss_hot the held operating point of the noise
    estimate fell back to a transient one, and the integrated noise read
    30.9 V. A 1 Tohm shunt from every node to ground lets it converge
-   (0.386 mV), and the nominal figure at ss_hot stays at 0.3877 mV.
+   (0.386 mV). Seven of 20 samples of the fast process at 1.8 V and 27 C still
+   fell back, and 100 gmin steps with a gmin of 100 pS let them converge. A
+   scratch sweep of the estimate over the nominal run and 20 samples of every
+   corner, at the trim condition and at the corner (147 runs), then converged
+   in every run, from 0.289 to 0.402 mV, and the 140 runs that had converged
+   before gave the same figures. The nominal figure at ss_hot stays at
+   0.3877 mV.
+
+Offset search without mismatch
+   The coarse pass probes 0 V first, where the nominal comparator at ss_cold
+   stayed unresolved until reset. The model's search is centred 37 uV off, so
+   that no probe lands on 0 V, and it resolved in the same 147 runs.
 
 Planted fault of the model
    Sizing slips in the sampler, the driver and the comparator moved the

@@ -22,6 +22,10 @@ READ   = 15e-9                                   # s, after the sampling instant
 EDGE   = 200e-12                                 # s
 ORDER  = 3
 
+# The model's search also runs without mismatch, where a probe at exactly 0 V
+# leaves the symmetric comparator unresolved, so its probes sit off that grid.
+SEARCH_CENTRE = 37e-6                            # V
+
 # Moves and the charge that weighs the sampled capacitance
 MOVE   = 45e-9                                   # s, between moves
 CHARGE = 15e-15                                  # C, into each top plate
@@ -162,7 +166,8 @@ def measure(condition, folder, vdd=None, temp=None):
     text = ngspice.run(folder / "core", "sampler, DAC moves and sampled charge of the analog core", deck_body(vddd),
                        condition, vdd, temp)
     values = ngspice.measures(text, reading_names())
-    threshold, _ = offset.search(condition, str((folder / "offset").relative_to(condition.folder)), vdd, temp)
+    threshold, _ = offset.search(condition, str((folder / "offset").relative_to(condition.folder)), vdd, temp,
+                                 SEARCH_CENTRE)
     steps, residues = dac(values)
 
     # The comparator decides 1 when topp - topn exceeds its threshold, and the

@@ -114,11 +114,11 @@ def chatter(inputs, decided):
 # Coarse bracket
 # =============================================================================
 
-def bracket(found, span, halvings, tolerance=10e-6):
+def bracket(found, span, halvings, tolerance=10e-6, centre=0.0):
     """The bracket that the coarse (input, decision) pairs leave, each checked to probe the middle of the one before."""
     if len(found) != halvings:
         raise OffsetError(f"{len(found)} coarse decisions, {halvings} expected")
-    low, high = -span, span
+    low, high = centre - span, centre + span
     for value, decided in found:
         middle = (low + high) / 2
         if abs(value - middle) > tolerance:
@@ -213,9 +213,9 @@ end
 * Decision 0, well below the range's middle, settles the comparator.
 * Decisions 1 to {halvings} halve the bracket, and the rest step through it in
 * fine steps.
-let low   = -{span}
-let high  = {span}
-let input = -{span}/2
+let low   = {low}
+let high  = {high}
+let input = {start}
 alter vdif dc = $&input
 tran {tstep} {tstop}
 let k = 0
@@ -246,21 +246,25 @@ wrdata search.txt v(inp) v(inn) v(outp) v(outn)
 """
 
 
-def deck_body():
+def deck_body(centre=0.0):
     return DECK.format(period=PERIOD, last=DECISIONS - 1, decided_phase=STAIRCASE.decided_phase, halvings=HALVINGS,
-                       span=SPAN, half_levels=(LEVELS - 1) // 2, fine=FINE, tstep=f"{PERIOD / SAMPLES:.6e}",
+                       low=f"{centre - SPAN:.9e}", high=f"{centre + SPAN:.9e}", start=f"{centre - SPAN / 2:.9e}",
+                       half_levels=(LEVELS - 1) // 2, fine=FINE, tstep=f"{PERIOD / SAMPLES:.6e}",
                        tstop=f"{DECISIONS * PERIOD:.6e}")
 
 
-def search(condition, name, vdd=None, temp=None):
-    """Offset (V, referred to inp - inn) of this sample at one condition and the chatter of its fine pass."""
+def search(condition, name, vdd=None, temp=None, centre=0.0):
+    """Offset (V, referred to inp - inn) of this sample at one condition and the chatter of its fine pass.
+
+    The coarse pass searches centre +- SPAN.
+    """
     folder = condition.folder / name
-    ngspice.run(folder, f"comparator offset search, {name}", deck_body(), condition, vdd, temp)
+    ngspice.run(folder, f"comparator offset search, {name}", deck_body(centre), condition, vdd, temp)
     inputs, decided = decisions(read_wrdata(folder / "search.txt"), STAIRCASE)
 
     coarse = slice(1, 1 + HALVINGS)
     fine = slice(1 + HALVINGS, None)
-    low, high = bracket(list(zip(inputs[coarse], decided[coarse])), SPAN, HALVINGS)
+    low, high = bracket(list(zip(inputs[coarse], decided[coarse])), SPAN, HALVINGS, centre=centre)
     expected = (low + high) / 2 + FINE * (np.arange(LEVELS) - (LEVELS - 1) // 2)
     if np.max(np.abs(inputs[fine] - expected)) > 0.05 * FINE:
         raise OffsetError(f"{name}: the fine pass is not centred on the coarse bracket "

@@ -145,3 +145,15 @@ def test_missing_column_fails(tmp_path):
 def test_bad_bracket_fails(found, words):
     with pytest.raises(OffsetError, match=words):
         bracket(found, 64e-3, 7)
+
+
+def test_bracket_about_a_centre():
+    centre, span = 37e-6, 32e-3
+    found, low, high = [], centre - span, centre + span
+    for decided in (1, 0, 0, 1):
+        middle = (low + high) / 2
+        found.append((middle, decided))
+        low, high = (low, middle) if decided else (middle, high)
+    assert bracket(found, span, 4, centre=centre) == pytest.approx((low, high))
+    with pytest.raises(OffsetError, match="middle"):
+        bracket(found, span, 4)

@@ -54,17 +54,19 @@ The files are listed in the next table.
 ## 2 Tools
 
 The project needs ngspice (45, with XSPICE and the Icarus co-simulation
-library), Icarus Verilog, Magic, Netgen and KLayout, the SKY130 kit under
-`$PDK_ROOT` with sky130_fd_sc_hd, Python 3 with numpy, scipy, matplotlib,
-pytest and cocotb, and `signoff`, the sign-off command of this machine. The
-sequencer's self-checking bench runs in cocotb on Icarus. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
-that failed is on signoff/pending.
+library), Icarus Verilog, Verilator 5, Magic, Netgen and KLayout, the SKY130
+kit under `$PDK_ROOT` with sky130_fd_sc_hd, Python 3 with numpy, scipy,
+matplotlib, pytest and cocotb, and `signoff`, the sign-off command of this
+machine. The sequencer's self-checking bench runs in cocotb on Icarus, and the
+model benches run the real-number model with the sequencer in a Verilator
+build. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that all that failed is on signoff/pending.
 
 ## 3 Use
 
 ```
 make layout   # draws hilweigh_cdac into build/layout
+make model    # builds the real-number model with the sequencer into build/model
 make sim      # converts eight DC inputs at typical on transistors and prints their codes
 make check    # runs the tests, then signoff run on each configuration in signoff/
 make crossed  # each block's shortest bench at the crossed corners, outside CI (make -j3)
