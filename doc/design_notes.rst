@@ -152,6 +152,26 @@ SR latch without a state in reset
    designs apart. The idle power of the whole macro in reset is read from
    sine_tt at tt over one clock period before release (idle_power_uw).
 
+Latch noise referred at the decision instant
+   The first estimate of the latch's share held both node pairs at their
+   voltages of the decision instant, referred the latch's noise current to the
+   integrating nodes and divided it by the preamplifier's gain. The difference
+   of the integrating nodes at that instant gave a gain of 1.4 at ss_hot,
+   because the regenerating latch kicks it back through the hold devices'
+   gate-drain capacitance. Its peak before the decision gives 7.8. With that
+   gain the share was 0.068 mV at ss_hot but 1.11 mV at ss_cold
+   (comparator_noise), because the integrating nodes have fallen to 0.52 V
+   there and the hold devices are close to cut-off at the held point. The
+   bench now injects 0.1 fC into latchp at 50 ps steps from the clock edge,
+   weights the latch nodes' noise current at each step's held point by the
+   sensitivity of the latch difference at the decision instant, and refers
+   the sum to the input through the latch difference per volt of input. The
+   latch's share is then 0.0671 mV at ss_hot, 0.0495 mV at tt, 0.0485 mV at
+   ss_cold and 0.0534 mV at ff_hot, and the total at ss_hot is 0.3935 mV rms.
+   The same weighting applied to the preamplifier in a scratch deck gave
+   0.393 mV for its white noise at ss_hot, against 0.388 mV from the
+   brick-wall estimate that the bench keeps for that share.
+
 1.3  Sampler
 ------------
 
@@ -491,13 +511,18 @@ Settling residue    Core deck, the share of each move missing 28.2 ns after it
                     reaches the driver inputs (T less the 5 ns clock-to-valid
                     budget and the 2.5 ns from valid to the DAC)
 Comparator offset   The offset search of comparator_offset_drift, sign reversed
-Comparator noise    The .noise estimate of comparator_noise (preamplifier alone)
+Comparator noise    The preamplifier's share of the comparator_noise estimate
 Clock to valid      The 5 ns budget, not measured
 ==================  ==============================================================
 
 The sampler is a static transfer, so the switch's distortion at 0.99 MHz
 appears only in switch_thd on the schematic. The comparator has no memory and
-no kickback in the model, and its noise is the estimate's. The settling
+no kickback in the model. Its noise leaves out the latch's share (0.067 mV
+against 0.388 mV of the preamplifier at ss_hot), because the estimate takes
+the latch's gain about 0 V of input, which a sample's offset of a few
+millivolts leaves outside the linear range (the gain fell from 234 to 68 at
+sample 1 of the fast process at 1.8 V and 27 C), and because its steps take
+about 70 CPU seconds a condition. The settling
 residue was below 2e-6 of each step at ss_hot and tt, because the moves settle
 to 0.25 LSB within 9 ns (settling bench).
 
@@ -518,12 +543,13 @@ Noise estimate under mismatch
    estimate fell back to a transient one, and the integrated noise read
    30.9 V. A 1 Tohm shunt from every node to ground lets it converge
    (0.386 mV). Seven of 20 samples of the fast process at 1.8 V and 27 C still
-   fell back, and 100 gmin steps with a gmin of 100 pS let them converge. A
-   scratch sweep of the estimate over the nominal run and 20 samples of every
-   corner, at the trim condition and at the corner (147 runs), then converged
-   in every run, from 0.289 to 0.402 mV, and the 140 runs that had converged
-   before gave the same figures. The nominal figure at ss_hot stays at
-   0.3877 mV.
+   fell back, and 100 gmin steps with a gmin of 100 pS for the preamplifier's
+   held point let them converge. A scratch sweep of the preamplifier's share
+   over the nominal run and 20 samples of every corner, at the trim condition
+   and at the corner (147 runs), then converged in every run, from 0.289 to
+   0.402 mV, and the 140 runs that had converged before gave the same figures.
+   The comparator_noise row at ss_hot stays at 0.3935 mV (0.3877 mV of it the
+   preamplifier's).
 
 Offset search without mismatch
    The coarse pass probes 0 V first, where the nominal comparator at ss_cold

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from hilweigh import blocks, ngspice, plan, sar
+from hilweigh import blocks, ngspice, noise, plan, sar
 
 GAIN     = (1.5e-3, 0.985, 4e-3, -2e-2)          # constant term first
 STEPS    = plan.Plan().steps() * 1.02
@@ -101,3 +101,15 @@ def test_deck_reads_every_name_it_measures():
         assert f"meas tran {name} " in body
     assert body.count("meas tran") == len(blocks.reading_names())
     assert sar.DECISIONS - 1 == len(blocks.moves())
+
+
+@pytest.mark.parametrize("text, words", [
+    ("title\n.control\nnoise v(sense) vdm dec 20 1k 1g\n.endc\n.end\n", "latch steps"),
+    ("title\n.control\nrepeat $steps\nend\n.endc\n", "does not end"),
+])
+def test_noise_deck_without_its_loop_or_end_fails(tmp_path, monkeypatch, text, words):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    monkeypatch.setattr(noise, "DECK", deck)
+    with pytest.raises(ngspice.SimulationError, match=words):
+        noise.comparator_estimate(None, tmp_path / "run")
