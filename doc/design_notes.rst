@@ -522,9 +522,9 @@ against 0.388 mV of the preamplifier at ss_hot), because the estimate takes
 the latch's gain about 0 V of input, which a sample's offset of a few
 millivolts leaves outside the linear range (the gain fell from 234 to 68 at
 sample 1 of the fast process at 1.8 V and 27 C), and because its steps take
-about 70 CPU seconds a condition. The settling
-residue was below 2e-6 of each step at ss_hot and tt, because the moves settle
-to 0.25 LSB within 9 ns (settling bench).
+about 70 CPU seconds a condition. The settling residue was below 2e-6 of each
+step at ss_hot and tt, because the moves settle to 0.25 LSB within 9 ns
+(settling bench).
 
 A core deck spends about 8 CPU seconds on the models and the operating point
 before its first time step, so the sampler levels, the moves and the charge
@@ -561,13 +561,13 @@ Planted fault of the model
    model's SNDR at ss_hot by at most 0.3 dB in scratch runs of the core deck
    with the nominal comparator figures, because the 2 T track and the fast
    moves absorb them. The N-side boost capacitor at about 50, 32 or 18 fF
-   instead of 300 fF gave 58.09, 57.99 and 58.08 dB, the N-side switch with its
-   body on vssa 57.93 dB, and the C11 driver sized for 4 units 58.16 dB. At
-   about 8 fF the N side no longer tracked at -1.05 V (sampler gain 1.107),
+   instead of 300 fF gave 58.09, 57.99 and 58.08 dB, the N-side switch with
+   its body on vssa 57.93 dB, and the C11 driver sized for 4 units 58.16 dB.
+   At about 8 fF the N side no longer tracked at -1.05 V (sampler gain 1.107),
    which the block run refuses. The model crosses 55 dB at about 1.1 mV of
    comparator noise, but the noise estimate stayed below 0.76 mV with the hold
-   devices 0.6 um wide and below 0.55 mV for the other sizes tried. A tail
-   5 um long, an input pair 5 um long or 0.42 um wide, and hold devices 5 um
+   devices 0.6 um wide and below 0.55 mV for the other sizes tried. A tail 5
+   um long, an input pair 5 um long or 0.42 um wide, and hold devices 5 um
    long left no decision within the estimate's 6 ns. The planted fault
    therefore crosses the control inputs of the drivers of decisions 7 and 6
    (tests/faults/driver_controls_crossed.patch). The larger move then comes
