@@ -88,6 +88,12 @@ Blsense lsense 0  v = 1e3*(i(vhlp) - i(vhln))
 * 0.1 fC in 12 ps, far below a decision's charge, so the latch stays linear
 Iinject 0  xdut.latchp  pwl(0 0 1 0)
 
+* With mismatch (sample 5 at ss_hot) the preamplifier's held operating point
+* fell back to a transient one, and the density then read volts. A 1 Tohm
+* shunt from every node to ground lets it converge and moved the integration
+* time by 0.04 %.
+.options rshunt=1e12
+
 * =============================================================================
 * Run
 * =============================================================================
@@ -200,6 +206,9 @@ repeat $steps
 end
 
 * preamplifier noise
+* Samples of the fast process at 1.8 V and 27 C needed more gmin steps and a
+* gmin of 100 pS for this held point.
+option itl1=5000 gminsteps=100 srcsteps=100 gmin=1e-10
 alter vhip dc = $hold_ip
 alter vhin dc = $hold_in
 alter rhip = 1m

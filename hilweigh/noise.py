@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
+
+DECK = ngspice.ROOT / "benches" / "comparator_noise.sp"
+
 
 def integrated_rms(frequency, density):
     """RMS (in the density's unit times root hertz) of a density in unit per root hertz.
@@ -124,3 +128,22 @@ def check_log(path):
         raise ValueError(f"{path}: the log is empty")
     if "transient op started" in text.lower():
         raise ValueError(f"{path}: an operating point fell back to a transient one")
+
+
+def comparator_estimate(condition, folder, vdd=None, temp=None):
+    """Input-referred noise (V rms) of the comparator's preamplifier, the comparator_noise deck at one condition.
+
+    The deck's latch steps are left out. Their decision gain is taken about 0 V
+    of input, which a sample's offset of a few millivolts pushes out of the
+    linear range, and they would take about 70 CPU seconds a condition.
+    """
+    folder = Path(folder)
+    lines = DECK.read_text().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError(f"{DECK} does not end in .end")
+    body = "\n".join(lines[1:-1])
+    if body.count("repeat $steps") != 1:
+        raise ngspice.SimulationError(f"{DECK} has no single loop of latch steps to leave out")
+    ngspice.run(folder, "comparator noise estimate, preamplifier", body.replace("repeat $steps", "repeat 0"), condition,
+                vdd, temp)
+    return integrated_rms(*read_wrdata(folder / "noise_density.txt"))
