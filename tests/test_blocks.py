@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from hilweigh import blocks, ngspice, noise, plan, sar
+from hilweigh import blocks, converter, ngspice, noise, plan, sar
 
 GAIN     = (1.5e-3, 0.985, 4e-3, -2e-2)          # constant term first
 STEPS    = plan.Plan().steps() * 1.02
@@ -63,7 +63,8 @@ def test_decisions_start_from_a_balanced_top_plate():
 
 
 def test_decision_instant_follows_the_cycle_budget():
-    assert blocks.DECISION == pytest.approx(35.714e-9 - 5e-9 - 2.5e-9, abs=1e-12)
+    assert blocks.DECISION == pytest.approx(35.714e-9 - 5e-9 - converter.VALID_TO_DAC, abs=1e-12)
+    assert converter.VALID_TO_DAC <= 2.5e-9
     assert blocks.DECISION < blocks.MOVE
 
 
