@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hilweigh import blocks, converter, model, ngspice, sar, trim
+from hilweigh import blocks, converter, model, ngspice, plan, sar, trim
 
 POINTS      = model.DC_POINTS                    # V differential
 CONVERSIONS = 1                                  # the first after reset, as a tester takes it
@@ -72,6 +72,14 @@ def main():
     print(f"unresolved = {int(np.sum(resolved == 0))}")
     print(f"trim_offset_lsb = {fitted.offset:.4f}")
     print(f"sampler_gain = {at_corner.gain[1]:.5f}")
+
+    # trim words, and the DAC rules on the corner's measured steps
+    for pin, value, word in zip(trim.PINS, [*fitted.weights, fitted.offset], fitted.words()):
+        print(f"* trim {pin} {value:.4f} LSB word {word:#06x}")
+    rules = plan.rules(at_corner.steps)
+    print(f"dac_redundancy_lsb = {rules.redundancy:.4f}")
+    print(f"dac_small_redundancy_lsb = {rules.small_redundancy:.4f}")
+    print(f"dac_span_v = {rules.span:.5f}")
 
 
 if __name__ == "__main__":
