@@ -12,8 +12,8 @@ Hilweigh design review of the plan
 The plan was reviewed before design work by working concrete cases through it
 (headroom, range, timing at the worst corner, the logic's sequences and the run
 time of the longest simulation). Each finding that held is listed below with
-its fix and the test or run that covers it. Rows that name a pending item are
-not covered yet, and signoff/pending lists them.
+its fix and the test or run that covers it. Every finding is covered by the
+rows and tests named, and R8's row is not met (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -92,16 +92,19 @@ not covered yet, and signoff/pending lists them.
      - DC split rebalanced. DNL is read from the model on a ramp of at least 64
        samples per LSB, and the measurement refuses a coarser one.
      - Row ``dc_error`` (every corner). tests/test_linearity.py (converters with a
-       known DNL, a missing code and a bow). Row ``dnl_post_trim`` waits for the
-       model.
+       known DNL, a missing code and a bow). Row ``dnl_post_trim`` (bench
+       model_linearity, 20 samples at ss_hot, a ramp of 64 samples a code on the
+       model, with the comparator noise estimate).
    * - R8
      - The boosted gate reaches 3.4 V at ff_hot, so a plain pull-down and a PMOS
        with its well on vdda are overstressed.
      - medium
      - Cascoded gate pull-down, boosted-node PMOS wells on the boosted node, and
        each switch in its own well that follows the boost capacitor.
-     - Row ``sampler_terminal_voltage`` (bench sampler_stress, ff_hot). It is not
-       met (2.039 V after eight recorded attempts) and stands in signoff/pending.
+     - Rows ``sampler_terminal_voltage`` (bench sampler_stress, ff_hot) and
+       ``sampler_terminal_voltage_high_supply`` (slow process, 1.98 V, -40 C).
+       Neither is met (2.033 V and 2.060 V after nine and three recorded
+       attempts, design notes section 2), and both stand in signoff/pending.
    * - R9
      - sine_tt as one transient was estimated at 38 minutes to 1.5 hours.
      - medium
@@ -112,7 +115,9 @@ not covered yet, and signoff/pending lists them.
      - Two index rules for the capacitors disagreed.
      - low
      - Decision 11 comes first, C_j moves after decision j through dp[j] and dn[j].
-     - The sequencer RTL and bench sine_tt. The sequencer's own bench is pending.
+     - The sequencer RTL, bench sine_tt, and row ``sequencer_bench`` (cocotb
+       bench of the sequencer around the model, checking dp, dn, decisions and
+       dout against the Python reference).
    * - R11
      - 1.5 ns from valid to the DAC drivers is too short for a routed path.
      - low
@@ -129,7 +134,10 @@ not covered yet, and signoff/pending lists them.
        plate from the MSB side only. Top-plate metal4 stays off the LSB array.
      - Row ``cdac_lsb_top_coupling`` (bench cdac_coupling on the extraction,
        each of the ten LSB bottom-plate nets against topp and topn). The model's
-       DNL with the extracted steps waits for the model (``hilweigh:spec:dnl_post_trim``).
+       DNL with the extracted steps is row ``dnl_post_trim`` (bench
+       model_linearity), and the rules on the measured steps at every corner are
+       rows ``dac_redundancy``, ``dac_small_redundancy`` and ``dac_span`` (bench
+       dc_error).
    * - R13
      - The converter runs needed about 260 CPU minutes before the extracted DAC
        added its capacitors.
@@ -149,8 +157,10 @@ not covered yet, and signoff/pending lists them.
      - Row ``comparator_offset_drift`` (20 samples at ss_hot, ss_cold and
        ff_hot). The same bench measured the first cut at 0.64, 0.13 and
        0.72 LSB (ss_hot, ss_cold, ff_hot), lower than the finding's estimate
-       but still over 0.6 LSB at two corners. The model's DC error over 20
-       samples waits for the model.
+       but still over 0.6 LSB at two corners. Row ``model_dc_error`` (bench
+       model_linearity): the model's eight-point DC error over the same 20
+       samples at every corner, each sample's steps and offset from its own
+       block runs at the trim condition and the corner.
    * - R15
      - A DAC configuration of kind analog that listed the driver, comparator or
        sampler would fail its settling row for want of their layouts.
