@@ -535,6 +535,35 @@ Every crossing meets the specification's -66 dBc and the project's zero wrong
 decisions. The largest kick on the floating top plates was 0.29 mV, at fast
 process, 1.62 V and -40 C.
 
+The comparator's valid chain was slowed afterwards to give the sequencer's
+decision registers their setup time (section 1.1), so comparator_sequence was
+run again at the crossings by `make crossed` on commit a5e94c3. The results are
+listed in the next table.
+
+=================  ==============  ==================  ============
+Crossing           data lead (ps)  clock to valid (ns)  1-0-1 errors
+=================  ==============  ==================  ============
+ss, 1.98 V, -40 C  777             3.13                0
+ff, 1.62 V, 85 C   1020            3.00                0
+ff, 1.62 V, -40 C  1055            2.90                0
+sf, 1.62 V, -40 C  1342            3.39                0
+sf, 1.62 V, 85 C   1248            3.36                0
+fs, 1.62 V, -40 C  1120            3.47                0
+fs, 1.62 V, 85 C   1156            3.62                0
+ss, passives low   1423            4.03                0
+ff, passives high  695             2.66                0
+=================  ==============  ==================  ============
+
+The lead at slow process, 1.98 V and -40 C (777 ps) is below the 1.2 ns that
+the constraints take for the slow libraries, because the slowed inverters
+speed up with the supply. The routed sequencer of the timing branch was
+therefore timed once more at ss_n40C_1v76, the nearest slow library at a higher
+supply and slower than 1.98 V, with a lead of 0.7 ns. Setup slack was
++0.085 ns and hold slack +0.437 ns. The fast libraries at a low supply
+(ff_n40C_1v56 and ff_100C_1v65) with the fast bound of 0.5 ns gave +0.18 and
++0.26 ns of setup slack. These runs used a copy of the constraints with the
+slow bound at 0.7 ns, outside the flow bench, and are not repeated in CI.
+
 4  Real-number model
 ====================
 
