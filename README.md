@@ -15,9 +15,11 @@ Every analog block runs on transistors, and the whole converter runs in ngspice
 with the sequencer RTL co-simulated in Icarus. The DAC array with its switches
 is drawn in common centroid and every bench simulates its extraction. The
 sampler, the DAC's driver and the comparator are schematics with junction
-areas and estimated wire loads. The real-number model, the rest of the
-sequencer with its flow, and the trim procedure are not built yet. The
-datasheet is doc/datasheet.rst.
+areas and estimated wire loads. A real-number model of the analog core, whose
+parameters come from block runs at each corner, gives the long records
+(post-trim SNDR, DNL over 20 mismatch samples), and the sequencer is placed and
+routed with sky130_fd_sc_hd by the stock OpenROAD flow. The datasheet is
+doc/datasheet.rst and the tester's steps are in doc/trim_procedure.rst.
 
 ## 1 Blocks
 
@@ -26,9 +28,9 @@ datasheet is doc/datasheet.rst.
  vinn ──┤  (bootstrapped)  ├── topn ──┼── hilweigh_cdac (N: mirror)                           │
               ▲ track                 └── hilweigh_comparator (double tail, SR latch) ── outp, valid
               │                                    ▲ clk_cmp = clk AND compare_enable
- clk ── clock buffer ── hilweigh_sequencer (SystemVerilog)
+ clk ── clock buffer ── hilweigh_sequencer (SystemVerilog, sky130_fd_sc_hd)
                           track, compare_enable, dp[11:1], dn[11:1] ──► hilweigh_cdac_driver ──► hilweigh_cdac
-                          decisions[11:0], done
+                          weight_0 ... weight_11, offset ──► dout[9:0], decisions[11:0], done
  vrefp 1.5 V, vcm 0.9 V, vrefn 0.3 V ──► hilweigh_cdac bottom-plate switches
 ```
 
@@ -42,19 +44,22 @@ The files are listed in the next table.
 | circuits/hilweigh_comparator.sp | Double-tail comparator (dynamic preamplifier and latch), SR latch and valid |
 | circuits/hilweigh_core.sp | The four leaves, clock buffer, clock gate and kit buffers (level above, never a listed cell) |
 | layout/hilweigh_cdac.tcl | Magic script that draws hilweigh_cdac from the kit's generators |
-| rtl/hilweigh_sequencer.sv | Conversion sequencer |
-| hilweigh/ | Trim fit, ideal quantizer, measurements and the converter runs (Python) |
+| rtl/hilweigh_sequencer.sv | Conversion sequencer with the accumulator and trim pins |
+| rtl/hilweigh_model.sv | Real-number model of the analog core |
+| flow/ | Settings, constraints and scripts of the sequencer's OpenROAD flow |
+| hilweigh/ | Trim fit and its command, block runs, the model's runner, measurements and the converter runs (Python) |
 | benches/ | ngspice decks and the command benches |
 | signoff/ | Sign-off configurations (the macro, and the drawn DAC), locked limits and the pending list |
 | runs/ | Configuration of the crossed corners, run outside CI |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | Datasheet, design notes, design review and figures |
+| doc/ | Datasheet, trim procedure, design notes, design review and figures |
 | tools/ | Generators of the datasheet's figures and of the layout picture |
 
 ## 2 Tools
 
 The project needs ngspice (45, with XSPICE and the Icarus co-simulation
-library), Icarus Verilog, Verilator 5, Magic, Netgen and KLayout, the SKY130
+library), Icarus Verilog, Verilator 5, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130
 kit under `$PDK_ROOT` with sky130_fd_sc_hd, Python 3 with numpy, scipy,
 matplotlib, pytest and cocotb, and `signoff`, the sign-off command of this
 machine. The sequencer's self-checking bench runs in cocotb on Icarus, and the
