@@ -20,6 +20,9 @@ SEED      = 3
 
 def main():
     condition = ngspice.Condition.from_environment()
+    # The comparator noise is the preamplifier's share alone, because the
+    # latch's share is read about 0 V of input and a sample's offset leaves
+    # that outside its linear range.
     at_trim, at_corner = blocks.at_trim_and_corner(condition)
     fitted = model.fit(at_trim, condition.folder / "fit")
     designed = model.design_trim(at_corner)

@@ -553,6 +553,10 @@ Parameter           Block run
 Held-voltage cubic  Core deck, five levels (-1.05, -0.6, +0.6, +1.05 and 0 V)
                     each tracked for 2 T and read 15 ns after the sampling
                     instant, least-squares cubic
+Sine distortion     model_sndr only. The switch_thd deck at the corner, second
+                    and third harmonics of its 200 held samples projected on
+                    the phases of a static polynomial, as quadratic and cubic
+                    terms that replace the cubic's for the sine
 kT/C noise          Core deck, 15 fC into topp and out of topn in hold. The
                     difference moves by 15 fC (1/Cp + 1/Cn), and the noise is
                     the square root of kT times that sum
@@ -562,20 +566,46 @@ Settling residue    Core deck, the share of each move missing 28.2 ns after it
                     reaches the driver inputs (T less the 5 ns clock-to-valid
                     budget and the 2.5 ns from valid to the DAC)
 Comparator offset   The offset search of comparator_offset_drift, sign reversed
-Comparator noise    The preamplifier's share of the comparator_noise estimate
+Comparator noise    The comparator_noise estimate, preamplifier and latch in
+                    quadrature in model_sndr, the preamplifier's share alone
+                    in model_linearity
 Clock to valid      The 5 ns budget, not measured
 ==================  ==============================================================
 
-The sampler is a static transfer, so the switch's distortion at 0.99 MHz
-appears only in switch_thd on the schematic. The comparator has no memory and
-no kickback in the model. Its noise leaves out the latch's share (0.067 mV
-against 0.388 mV of the preamplifier at ss_hot), because the estimate takes
-the latch's gain about 0 V of input, which a sample's offset of a few
-millivolts leaves outside the linear range (the gain fell from 234 to 68 at
-sample 1 of the fast process at 1.8 V and 27 C), and because its steps take
-about 70 CPU seconds a condition. The settling residue was below 2e-6 of each
-step at ss_hot and tt, because the moves settle to 0.25 LSB within 9 ns
-(settling bench).
+The sampler is a static transfer. The tester ramp and the DC points use the
+cubic of the DC levels, while the sine of model_sndr takes its quadratic and
+cubic terms from the held record of switch_thd at 0.99 MHz. The gain and
+offset stay those of the DC levels. This is the distortion at the test
+frequency alone, not a dynamic model of the switch, and the quadrature parts
+of the harmonics, which no static polynomial gives, are left out. The figures
+of `signoff sim signoff/hilweigh.toml model_sndr` at two corners, with the
+DAC's extraction and the other blocks as schematics, are listed in the next
+table.
+
+==========================  ============  ============
+Figure                      ss_hot        tt
+==========================  ============  ============
+Quadratic, DC levels (1/V)  -8.31e-6      3.20e-6
+Cubic, DC levels (1/V^2)   -1.21e-4      -2.51e-4
+Quadratic, sine (1/V)       2.70e-6       1.91e-6
+Cubic, sine (1/V^2)        -2.59e-4      -3.46e-4
+THD of the held record      -84.99 dBc    -82.84 dBc
+Comparator noise            0.3935 mV     0.3588 mV
+SNDR                        58.171 dB     58.368 dB
+SNDR, DC levels' cubic      58.189 dB     58.386 dB
+CPU time of the bench       2.9 min       2.3 min
+==========================  ============  ============
+
+The comparator has no memory and no kickback in the model. model_sndr runs
+without mismatch, so its comparator noise includes the latch's share (0.067 mV
+against 0.388 mV of the preamplifier at ss_hot). model_linearity leaves that
+share out, because the estimate takes the latch's gain about 0 V of input,
+which a sample's offset of a few millivolts leaves outside the linear range
+(the gain fell from 234 to 68 at sample 1 of the fast process at 1.8 V and
+27 C). In the two runs above the noise estimate with its latch steps took 48
+to 56 CPU seconds a condition, and the switch_thd deck 41 to 56. The settling
+residue was below 2e-6 of each step at ss_hot and tt, because the moves settle
+to 0.25 LSB within 9 ns (settling bench).
 
 A core deck spends about 8 CPU seconds on the models and the operating point
 before its first time step, so the sampler levels, the moves and the charge

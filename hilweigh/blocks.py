@@ -159,8 +159,11 @@ def sampled_noise(values, temp):
     return float(np.sqrt(BOLTZMANN * (temp + 273.15) * change / CHARGE))
 
 
-def measure(condition, folder, vdd=None, temp=None):
-    """Model parameters at one condition, from the core deck, the offset search and the noise estimate."""
+def measure(condition, folder, vdd=None, temp=None, latch=False):
+    """Model parameters at one condition, from the core deck, the offset search and the noise estimate.
+
+    latch adds the latch's share to the comparator noise, which holds for nominal runs only.
+    """
     vddd = vdd or condition.vddd
     temp = condition.temp if temp is None else temp
     text = ngspice.run(folder / "core", "sampler, DAC moves and sampled charge of the analog core", deck_body(vddd),
@@ -173,7 +176,7 @@ def measure(condition, folder, vdd=None, temp=None):
     # The comparator decides 1 when topp - topn exceeds its threshold, and the
     # model adds its offset to the top plates, so the two have opposite signs.
     return model.Parameters(gain=sampler(values), sampled_noise=sampled_noise(values, temp), comparator_offset=-threshold,
-                            comparator_noise=noise.comparator_estimate(condition, folder / "noise", vdd, temp),
+                            comparator_noise=noise.comparator_estimate(condition, folder / "noise", vdd, temp, latch),
                             clock_to_valid=CLOCK_TO_VALID, steps=steps, residues=residues)
 
 
@@ -181,12 +184,12 @@ def is_trim_condition(condition):
     return condition.vdd == TRIM_VDD and condition.vddd == TRIM_VDD and condition.temp == TRIM_TEMP
 
 
-def at_trim_and_corner(condition):
+def at_trim_and_corner(condition, latch=False):
     """Parameters at the trim condition and at the corner, side by side; measured once where the two are one."""
     if is_trim_condition(condition):
-        found = measure(condition, condition.folder / "blocks_trim")
+        found = measure(condition, condition.folder / "blocks_trim", latch=latch)
         return found, found
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        at_trim = pool.submit(measure, condition, condition.folder / "blocks_trim", TRIM_VDD, TRIM_TEMP)
-        at_corner = pool.submit(measure, condition, condition.folder / "blocks_corner")
+        at_trim = pool.submit(measure, condition, condition.folder / "blocks_trim", TRIM_VDD, TRIM_TEMP, latch)
+        at_corner = pool.submit(measure, condition, condition.folder / "blocks_corner", latch=latch)
     return at_trim.result(), at_corner.result()

@@ -130,12 +130,14 @@ def check_log(path):
         raise ValueError(f"{path}: an operating point fell back to a transient one")
 
 
-def comparator_estimate(condition, folder, vdd=None, temp=None):
-    """Input-referred noise (V rms) of the comparator's preamplifier, the comparator_noise deck at one condition.
+def comparator_estimate(condition, folder, vdd=None, temp=None, latch=False):
+    """Input-referred noise (V rms) of the comparator, the comparator_noise deck at one condition.
 
-    The deck's latch steps are left out. Their decision gain is taken about 0 V
-    of input, which a sample's offset of a few millivolts pushes out of the
-    linear range, and they would take about 70 CPU seconds a condition.
+    Without latch the deck's latch steps are left out and the figure is the
+    preamplifier's share alone. The latch's decision gain is taken about 0 V of
+    input, which a sample's offset of a few millivolts pushes out of the linear
+    range, so its share holds for nominal runs only. The steps take about 70 CPU
+    seconds a condition.
     """
     folder = Path(folder)
     lines = DECK.read_text().splitlines()
@@ -144,6 +146,14 @@ def comparator_estimate(condition, folder, vdd=None, temp=None):
     body = "\n".join(lines[1:-1])
     if body.count("repeat $steps") != 1:
         raise ngspice.SimulationError(f"{DECK} has no single loop of latch steps to leave out")
-    ngspice.run(folder, "comparator noise estimate, preamplifier", body.replace("repeat $steps", "repeat 0"), condition,
-                vdd, temp)
-    return integrated_rms(*read_wrdata(folder / "noise_density.txt"))
+
+    if not latch:
+        ngspice.run(folder, "comparator noise estimate, preamplifier", body.replace("repeat $steps", "repeat 0"),
+                    condition, vdd, temp)
+        return integrated_rms(*read_wrdata(folder / "noise_density.txt"))
+
+    ngspice.run(folder, "comparator noise estimate, preamplifier and latch", body, condition, vdd, temp)
+    frequency, density = read_wrdata(folder / "noise_density.txt")
+    steps = read_columns(folder / "latch_steps.txt", 4)
+    gain = read_number(folder / "decision_gain.txt")
+    return float(np.hypot(integrated_rms(frequency, density), latch_share(*steps, gain, (frequency[0], frequency[-1]))))
