@@ -73,7 +73,7 @@ def model_linearity(run, output):
     axes[1].set_xlabel("Code")
     for axes_one in axes:
         axes_one.legend(fontsize=7, loc="upper right")
-    axes[0].set_title("Model at ss_hot, ramp of 64 samples a code, before and after trim")
+    axes[0].set_title("Model at ss_hot, 64 samples a code, before and after trim")
     finish(figure, output, "tools/plots.py, from the model_linearity run at ss_hot without mismatch (model).")
 
 
