@@ -19,7 +19,7 @@ all: rtl model layout
 
 rtl: $(VVP)
 
-$(VVP): $(RTL) benches/sequencer_cosim.sv
+$(VVP): $(RTL) benches/sequencer_words.sv benches/sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -27,7 +27,7 @@ $(VVP): $(RTL) benches/sequencer_cosim.sv
 # Real-number model with the sequencer, for the model benches
 # -----------------------------------------------------------------------------
 
-MODEL_SOURCES := rtl/hilweigh_model.sv $(RTL) benches/model_converter.sv
+MODEL_SOURCES := rtl/hilweigh_model.sv $(RTL) benches/sequencer_words.sv benches/model_converter.sv
 MODEL         := $(BUILD)/model/model_converter
 
 model: $(MODEL)

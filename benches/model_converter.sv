@@ -105,32 +105,7 @@ module model_converter;
         .valid          (valid)
     );
 
-    hilweigh_sequencer sequencer (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .valid          (valid),
-        .data           (data),
-        .weight_0       (words[0]),
-        .weight_1       (words[1]),
-        .weight_2       (words[2]),
-        .weight_3       (words[3]),
-        .weight_4       (words[4]),
-        .weight_5       (words[5]),
-        .weight_6       (words[6]),
-        .weight_7       (words[7]),
-        .weight_8       (words[8]),
-        .weight_9       (words[9]),
-        .weight_10      (words[10]),
-        .weight_11      (words[11]),
-        .offset         (words[12]),
-        .track          (track),
-        .compare_enable (compare_enable),
-        .dp             (dp),
-        .dn             (dn),
-        .dout           (dout),
-        .decisions      (decisions),
-        .done           (done)
-    );
+    sequencer_words sequencer (.*);
 
     // -------------------------------------------------------------------------
     // Record
@@ -138,7 +113,7 @@ module model_converter;
 
     // The resolved flags of the last conversion are still held when done rises.
     always @(posedge done) begin
-        $fdisplay(log_file, "%0t %b %b %0d", $time, decisions, sequencer.recorded_resolved, dout);
+        $fdisplay(log_file, "%0t %b %b %0d", $time, decisions, sequencer.sequencer.recorded_resolved, dout);
         finished = finished + 1;
         if (finished == inputs.size()) begin
             $fclose(log_file);

@@ -39,32 +39,7 @@ module sequencer_activity_tb;
     // to keep the capture free of races. The timing run judges the real one.
     assign #1 valid_late = valid;
 
-    hilweigh_sequencer sequencer (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .valid          (valid_late),
-        .data           (data),
-        .weight_0       (words[0]),
-        .weight_1       (words[1]),
-        .weight_2       (words[2]),
-        .weight_3       (words[3]),
-        .weight_4       (words[4]),
-        .weight_5       (words[5]),
-        .weight_6       (words[6]),
-        .weight_7       (words[7]),
-        .weight_8       (words[8]),
-        .weight_9       (words[9]),
-        .weight_10      (words[10]),
-        .weight_11      (words[11]),
-        .offset         (words[12]),
-        .track          (track),
-        .compare_enable (compare_enable),
-        .dp             (dp),
-        .dn             (dn),
-        .dout           (dout),
-        .decisions      (decisions),
-        .done           (done)
-    );
+    sequencer_words sequencer (.*, .valid (valid_late));
 
     hilweigh_model model (
         .vin            (vin),

@@ -14,7 +14,8 @@ from cocotb_tools.runner import get_results, get_runner
 
 from hilweigh import model, ngspice, sequencer
 
-SOURCES = [ROOT / "rtl" / "hilweigh_sequencer.sv", ROOT / "rtl" / "hilweigh_model.sv", ROOT / "benches" / "sequencer_top.sv"]
+SOURCES = [ROOT / "rtl" / "hilweigh_sequencer.sv", ROOT / "rtl" / "hilweigh_model.sv", ROOT / "benches" / "sequencer_words.sv",
+           ROOT / "benches" / "sequencer_top.sv"]
 TOP     = "sequencer_top"
 CASES   = ("sine", "ramp", "saturation", "negative_offset", "unresolved")
 

@@ -38,24 +38,12 @@ module sequencer_cosim (
         log_file = $fopen("conversions.txt", "w");
     end
 
-    hilweigh_sequencer sequencer (
+    sequencer_words sequencer (
         .clk            (inputs[3]),
         .rst_n          (inputs[2]),
         .valid          (inputs[1]),
         .data           (inputs[0]),
-        .weight_0       (words[0]),
-        .weight_1       (words[1]),
-        .weight_2       (words[2]),
-        .weight_3       (words[3]),
-        .weight_4       (words[4]),
-        .weight_5       (words[5]),
-        .weight_6       (words[6]),
-        .weight_7       (words[7]),
-        .weight_8       (words[8]),
-        .weight_9       (words[9]),
-        .weight_10      (words[10]),
-        .weight_11      (words[11]),
-        .offset         (words[12]),
+        .words          (words),
         .track          (track),
         .compare_enable (compare_enable),
         .dp             (dp),
@@ -69,7 +57,7 @@ module sequencer_cosim (
 
     // The resolved flags of the last conversion are still held when done rises.
     always @(posedge done) begin
-        $fdisplay(log_file, "%0t %b %b %0d", $time, decisions, sequencer.recorded_resolved, dout);
+        $fdisplay(log_file, "%0t %b %b %0d", $time, decisions, sequencer.sequencer.recorded_resolved, dout);
         $fflush(log_file);
     end
 

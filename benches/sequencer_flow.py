@@ -20,7 +20,7 @@ CONFIG      = ROOT / "flow" / "config.mk"
 SDC         = ROOT / "flow" / "hilweigh_sequencer.sdc"
 TIMING      = ROOT / "flow" / "sequencer_timing.tcl"
 TESTBENCH   = ROOT / "benches" / "sequencer_activity_tb.sv"
-SCOPE       = "sequencer_activity_tb/sequencer"
+SCOPE       = "sequencer_activity_tb/sequencer/sequencer"
 DAC_PORTS   = [f"{name}[{j}]" for name in ("dp", "dn") for j in range(1, 12)]
 PHASE_PORTS = ["track", "compare_enable"]
 WORKERS     = 2
@@ -66,7 +66,7 @@ def activity(folder, netlist, pdk_root):
     logic.write_words(run / "trim_words.txt", trimmed.words())
 
     vvp = run / "activity.vvp"
-    logic.compile([cells / "primitives.v", cells / "sky130_fd_sc_hd.v", netlist, logic.MODEL, TESTBENCH], vvp,
+    logic.compile([cells / "primitives.v", cells / "sky130_fd_sc_hd.v", netlist, logic.WORDS, logic.MODEL, TESTBENCH], vvp,
                   defines=["FUNCTIONAL", "UNIT_DELAY="])
     text = logic.run(vvp, run, ["+model_parameters=model_parameters.txt", "+trim_words=trim_words.txt",
                                 "+record=conversions.txt", "+vcd=activity.vcd"])

@@ -33,7 +33,7 @@ def main():
 
     # Compile and run
     vvp = folder / "sequencer_reset.vvp"
-    logic.compile([logic.SEQUENCER, logic.MODEL, TESTBENCH], vvp)
+    logic.compile([logic.SEQUENCER, logic.WORDS, logic.MODEL, TESTBENCH], vvp)
     text = logic.run(vvp, folder, ["+model_parameters=model_parameters.txt", "+trim_words=trim_words.txt",
                                    "+record=conversions.txt"])
     counts = logic.figures(text, ["unknown_outputs", "reset_cases", "edges_checked"])

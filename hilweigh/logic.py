@@ -11,6 +11,7 @@ from .ngspice import ROOT, SimulationError
 
 SEQUENCER = ROOT / "rtl" / "hilweigh_sequencer.sv"
 MODEL     = ROOT / "rtl" / "hilweigh_model.sv"
+WORDS     = ROOT / "benches" / "sequencer_words.sv"
 
 
 # -----------------------------------------------------------------------------
