@@ -94,16 +94,7 @@ module model_converter;
     // Model and sequencer
     // -------------------------------------------------------------------------
 
-    hilweigh_model model (
-        .vin            (vin),
-        .clk            (clk),
-        .track          (track),
-        .compare_enable (compare_enable),
-        .dp             (dp),
-        .dn             (dn),
-        .data           (data),
-        .valid          (valid)
-    );
+    hilweigh_model model (.*);
 
     sequencer_words sequencer (.*);
 

@@ -41,16 +41,7 @@ module sequencer_activity_tb;
 
     sequencer_words sequencer (.*, .valid (valid_late));
 
-    hilweigh_model model (
-        .vin            (vin),
-        .clk            (clk),
-        .track          (track),
-        .compare_enable (compare_enable),
-        .dp             (dp),
-        .dn             (dn),
-        .data           (data),
-        .valid          (valid)
-    );
+    hilweigh_model model (.*);
 
     // -------------------------------------------------------------------------
     // Conversions

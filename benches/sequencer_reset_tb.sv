@@ -35,16 +35,7 @@ module sequencer_reset_tb;
 
     sequencer_words sequencer (.*);
 
-    hilweigh_model model (
-        .vin            (vin),
-        .clk            (clk),
-        .track          (track),
-        .compare_enable (compare_enable),
-        .dp             (dp),
-        .dn             (dn),
-        .data           (data),
-        .valid          (valid)
-    );
+    hilweigh_model model (.*);
 
     // -------------------------------------------------------------------------
     // Unknown outputs at every clock edge

@@ -27,16 +27,7 @@ module sequencer_top;
     logic        data;
     logic        valid;
 
-    hilweigh_model model (
-        .vin            (vin),
-        .clk            (clk),
-        .track          (track),
-        .compare_enable (compare_enable),
-        .dp             (dp),
-        .dn             (dn),
-        .data           (data),
-        .valid          (valid)
-    );
+    hilweigh_model model (.*);
 
     // -------------------------------------------------------------------------
     // Held comparisons
