@@ -24,6 +24,16 @@ First conversion tracked for 1 T
    tracking (a smoke run of the RTL in ngspice showed 71.4 ns of track after the
    fix).
 
+Weights applied to the wrong decisions
+   The first cut of the accumulator packed the trim pins into an unpacked
+   array with weight_11 listed first, which puts it at index 0, so decision j
+   took the weight of decision 11 - j. A run of the model with the sequencer
+   over a 20,000-conversion ramp (Icarus, the plan's steps) gave code 84 at
+   -1.05 V, where the Python accumulator gave 0. The array now lists weight_0
+   first, and the same run then matched the Python accumulator on every
+   conversion. The converter runs check the RTL's dout against that
+   accumulator on every conversion since.
+
 Setup of the decision registers
    The first routed sequencer (sequencer_flow, each library judged alone with
    a 5 % derate) missed setup by 0.879 ns at ss_n40C_1v60 and by 0.205 ns at
@@ -72,8 +82,8 @@ Setup of the decision registers
 
    The converter runs now delay dp and dn by 2.34 ns and track and
    compare_enable by 2.26 ns, the routed slow-corner figures rounded up to
-   10 ps, in place of 2.5 and 1.0 ns. No converter bench has been run with the
-   new comparator or these delays.
+   10 ps, in place of 2.5 and 1.0 ns. The first converter benches with the new
+   comparator and these delays are those of the CI run named in the README.
 
 1.2  Comparator
 ---------------
