@@ -32,7 +32,7 @@ Weights applied to the wrong decisions
    -1.05 V, where the Python accumulator gave 0. The array now lists weight_0
    first, and the same run then matched the Python accumulator on every
    conversion. The converter runs check the RTL's dout against that
-   accumulator on every conversion since.
+   accumulator on every conversion.
 
 Setup of the decision registers
    The first routed sequencer (sequencer_flow, each library judged alone with
