@@ -9,58 +9,91 @@ Hilweigh 10-bit 2 MS/s SAR ADC, SKY130
 1  Description
 ==============
 
-Hilweigh is a differential successive-approximation ADC macro on SKY130 for one
-channel of a time-interleaved baseband receiver. Its split capacitor DAC is
-sub-radix-2, so every one of its twelve decisions carries a weight that is
-fitted once per process from a tester ramp and held on trim pins. The
-redundancy of the search absorbs MIM mismatch, the bridge capacitor's error and
-incomplete settling.
+Hilweigh is a differential successive-approximation ADC hard macro on SKY130
+for one channel of a time-interleaved baseband receiver, and it can be used on
+its own. It converts at 2 MS/s from a 28 MHz clock, fourteen cycles a
+conversion, with 10-bit output codes.
 
-The input is sampled on the DAC's top plates through bootstrapped switches.
-Bottom plates start at vcm, and each decision moves one capacitor of each side
-in opposite directions, so the comparator sees a constant common
-mode of 0.9 V. A conversion takes fourteen cycles of a 28 MHz clock.
+The capacitor DAC is a split array whose twelve decisions step at a radix near
+1.85, below 2, so the search has redundancy. Every decision carries a weight
+that is fitted once per process from a tester ramp at 1.8 V and 27 C and held
+on 14-bit trim pins, and the sequencer accumulates the output code as the
+offset plus the sum of the weights of the decisions while it converts. The
+redundancy and the fitted weights absorb MIM mismatch, the bridge capacitor's
+error and incomplete settling.
 
-The DAC array with its switches is drawn and extracted, and every converter
-run simulates its extraction. The sampler, the DAC's driver and the comparator
-are schematics with estimated wire loads, and the sequencer does not yet hold
-the accumulator or the trim pins (section 4).
+2  Block diagram
+================
 
-2  Pins
+The blocks and their connections are shown below.
+
+::
+
+   vinp ──┤ hilweigh_sampler ├── topp ──┬── hilweigh_cdac (P: MSB array | bridge | LSB array)
+   vinn ──┤  (bootstrapped)  ├── topn ──┼── hilweigh_cdac (N: mirror)
+                ▲ track                 └── hilweigh_comparator (double tail, SR latch) ── data, valid
+                │                                      ▲ clk AND compare_enable
+   clk ── clock buffer ── hilweigh_sequencer (sky130_fd_sc_hd, placed and routed)
+                            track, compare_enable, dp[11:1], dn[11:1] ──► hilweigh_cdac_driver ──► hilweigh_cdac
+                            weight_0..11, offset ──► dout[9:0], decisions[11:0], done
+   vrefp 1.5 V, vcm 0.9 V, vrefn 0.3 V ──► bottom-plate switches of hilweigh_cdac
+
+The blocks are listed in the next table.
+
+=====================  ==========================================================
+Block                  Contents
+=====================  ==========================================================
+hilweigh_sampler       Two bootstrapped NMOS switches with boost capacitors,
+                       cascoded gate pull-downs and phase inverters
+hilweigh_cdac          Split arrays of 129 MIM units a side (44, 24, 13, 7, 4, 2
+                       units, a bridge of 4, then 14, 8, 4, 2, 1 and a
+                       termination of 2), dummy rings, bottom-plate switches to
+                       vrefp, vcm and vrefn, LSB-node resets; drawn in common
+                       centroid (section 6.5)
+hilweigh_cdac_driver   Break-before-make drivers of the eleven moves
+hilweigh_comparator    Double-tail comparator with a dynamic preamplifier, an
+                       SR latch and a valid detector
+hilweigh_sequencer     Counter, phases, one-hot pointer, valid-clocked decision
+                       registers, accumulator and output registers
+=====================  ==========================================================
+
+3  Pins
 =======
 
 The macro pins are listed in the next table.
 
-=====================  =========  ===================================================
-Pin                    Direction  Function
-=====================  =========  ===================================================
-vinp, vinn             in         Input, 2 Vpp differential full scale around vcm
-vrefp, vcm, vrefn      in         References, 1.5 V, 0.9 V and 0.3 V
-clk                    in         Master clock, 28 MHz, fourteen cycles a conversion
-rst_n                  in         Reset, asserted low, released synchronously
-weight_0 ... weight_11 in         Fitted weights, 14 bits, 10.4 unsigned (LSB)
-offset                 in         Fitted offset, 14 bits, 10.4 two's complement (LSB)
-dout[9:0]              out        Rounded and saturated code
-decisions[11:0]        out        Raw decisions of the last conversion
-done                   out        One-cycle strobe, dout and decisions valid
-vdda, vssa             supply     Analog supply, 1.62 V to 1.98 V
-vddd, vssd             supply     Logic supply, 1.62 V to 1.98 V
-=====================  =========  ===================================================
+=======================  =========  ===================================================
+Pin                      Direction  Function
+=======================  =========  ===================================================
+vinp, vinn               in         Input, 2 Vpp differential full scale around vcm
+vrefp, vcm, vrefn        in         References, 1.5 V, 0.9 V and 0.3 V
+clk                      in         Master clock, 28 MHz, fourteen cycles a conversion
+rst_n                    in         Reset, asserted low, released synchronously
+weight_0 ... weight_11   in         Fitted weights, 14 bits, 10.4 unsigned (LSB)
+offset                   in         Fitted offset, 14 bits, 10.4 two's complement (LSB)
+dout[9:0]                out        Rounded and saturated code
+decisions[11:0]          out        Raw decisions of the last conversion, for the tester
+done                     out        One-cycle strobe, dout and decisions valid
+vdda, vssa               supply     Analog supply
+vddd, vssd               supply     Logic supply
+=======================  =========  ===================================================
 
-3  Operation
-============
+Decision 11 is the first comparison and decision 0 the last, and weight_j
+belongs to decision j.
 
-3.1  Conversion
+4  Timing
+=========
+
+4.1  Conversion
 ---------------
 
-A conversion spans cycles 0 to 13 of the master clock, with period T of
+A conversion spans cycles 0 to 13 of the master clock, with a period T of
 35.71 ns. The switches track for 2 T, from the falling edge of cycle 13 of the
 previous conversion to the falling edge of cycle 1, which is the sampling
-instant. Decision j (11 first, 0 last) is taken on the rising edge of cycle
-13 - j, and capacitor C_j moves as soon as its comparison resolves. The output
-and the raw decisions appear on the rising edge of the next cycle 0, with done.
-
-The sequence is listed in the next table.
+instant. Decision j is taken on the rising edge of cycle 13 - j, and capacitor
+C_j moves as soon as the comparison resolves. The code and the raw decisions
+appear on the rising edge of the next cycle 0, with done. The sequence is
+listed in the next table.
 
 =========================================================  =====================  ==========
 Event                                                      Edge                   Time
@@ -68,65 +101,314 @@ Event                                                      Edge                 
 Bottom plates to vcm, LSB-array nodes reset, track         falling, cycle 13      -0.5 T
 Sampling instant, LSB-array reset released                 falling, cycle 1       1.5 T
 Comparison of decision j                                   rising, cycle 13 - j   (13 - j) T
-Move of C_j (j = 11 ... 1)                                 valid of that decision within 7.5 ns
-Decision j recorded                                        falling, same cycle
+Move of C_j (j = 11 ... 1)                                 valid of decision j
+Decision j recorded and accumulated                        falling, same cycle
 dout, decisions and done                                   rising, next cycle 0   14 T
 =========================================================  =====================  ==========
 
-A comparison that has not resolved by the falling edge of its cycle leaves its
-capacitor at vcm and counts half of its weight.
+A comparison that has not resolved by the falling edge of its cycle leaves
+its capacitor at vcm, and the accumulator adds half of its weight.
 
-3.2  Reset and clock
---------------------
+4.2  Reset
+----------
 
-Reset holds the switches off with the boost capacitors charging and every
-bottom plate at vcm. After release the sequencer starts tracking on the next
-falling edge, so the first conversion tracks for the full 2 T. The clock must
-run whenever the macro is out of reset, because leakage drains the boost
-capacitors of a stopped switch.
+Reset holds the switches off with the boost capacitors charging, the
+comparator idle and every bottom plate at vcm, and it clears the outputs.
+After release the sequencer starts tracking on the next falling edge of clk,
+so the first conversion tracks for the full 2 T and its done strobe comes 14
+cycles after that edge. Reset may be asserted at any cycle.
 
-4  Trim
-=======
+5  Operating conditions
+=======================
 
-4.1  Procedure
---------------
+The operating conditions are listed in the next table.
 
-The weights are fitted once per process at 1.8 V and 27 C and are then held
-over supply and temperature.
+=====================  ===================================================
+Item                   Range
+=====================  ===================================================
+vdda, vddd             1.62 V to 1.98 V
+Temperature            -40 C to 85 C
+vrefp, vcm, vrefn      1.5 V, 0.9 V, 0.3 V, each through at most 10 ohm
+clk                    28 MHz, 200 ps edges, from at most 50 ohm
+Input                  2 Vpp differential full scale, common mode 0.9 V,
+                       from at most 50 ohm per side
+Trim pins              static while the macro converts
+=====================  ===================================================
 
-1. Apply the ramp program: -1.05 V to +1.05 V differential, LSB/16 apart
-   (17,203 conversions, 16 samples per LSB).
-2. Capture the raw decisions of every conversion.
-3. Fit the weights and the offset by least squares of the decisions against the
-   ramp's ideal codes (hilweigh/trim.py), and round them to 4 fractional bits.
-4. Load the words on weight_0 ... weight_11 and offset.
+The clock must run whenever the macro is out of reset, because leakage drains
+the boost capacitors of a switch that is left tracking. Stop the clock only
+with rst_n low.
 
-The fit refuses a capture whose length differs from the ramp program, one that
-does not span both ends of full scale, a reversed ramp, a decision that never
-toggles, a rank-deficient system, a residue above 4 LSB, and any weight outside
-0 to 1024 LSB or offset outside -512 to +512 LSB.
-
-4.2  Output code
-----------------
-
-The output is the offset plus the sum of the weights of the decisions that
-were 1, rounded to the nearest code and saturated to 0 ... 1023. In this cut
-the sum is formed from the raw decisions outside the sequencer, in
-hilweigh/trim.py, and the benches use the same function.
-
-5  Characteristics
+6  Characteristics
 ==================
 
-The figures are listed in section 4 of the README, each with the run that
-made it and whether it comes from the schematic, the extracted DAC or the
-model. The model is the real-number model of the analog core, with parameters
-from block runs at each corner and at the trim condition (design notes,
-section 4).
+6.1  Corners
+------------
 
-The drawn DAC is shown in doc/figures/hilweigh_cdac_layout.png, drawn by
-tools/layout_png.py from the GDS that `make layout` writes.
+Every figure below comes from one of the four corners of the sign-off,
+listed in the next table. The weights are fitted at the trim condition
+(1.8 V, 27 C, same process) and held at each corner.
 
-The spectrum of the 64-sample sine converted on transistors at tt is shown in
-doc/figures/sine_tt_spectrum.png, and the DC error of the eight points at each
-corner in doc/figures/dc_error.png. Both were drawn by tools/plots.py from the
-sign-off run named in the README.
+==========  =========  ======  ===========  =====================
+Corner      Process    Supply  Temperature  Resistors, capacitors
+==========  =========  ======  ===========  =====================
+tt          typical    1.80 V  27 C         typical
+ss_hot      slow       1.62 V  85 C         high
+ss_cold     slow       1.62 V  -40 C        high
+ff_hot      fast       1.98 V  85 C         low
+==========  =========  ======  ===========  =====================
+
+6.2  Converter
+--------------
+
+The characteristics of the converter are listed in the next table. Each
+figure is the worst over the corners named, from the `signoff run` of
+signoff/hilweigh.toml in the CI run of commit 6c07e8e. The source
+names what was simulated: the model is the real-number model with parameters
+from block runs, transistors means the whole converter in ngspice with the
+extracted DAC, schematic leaves and the sequencer RTL, and schematic means a
+block's schematic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corner
+     - Source (bench)
+   * - SNDR after trim, 0.99 MHz, -1 dBFS
+     - at least 55 dB
+     - 58.2 dB
+     - ss_hot
+     - model (model_sndr), 4096 samples
+   * - SNDR after trim, 0.99 MHz, -1 dBFS (stretch)
+     - at least 57 dB
+     - 58.4 dB
+     - tt
+     - model (model_sndr)
+   * - DNL after trim, within 0.8 LSB
+     - 19 of 20 samples
+     - 20 of 20, peak 0.63 LSB
+     - ss_hot
+     - model (model_linearity), 64 samples a code
+   * - DC error after trim, eight inputs
+     - at most 2 LSB
+     - 0.90 LSB
+     - ff_hot (0.10 at the others)
+     - transistors (dc_error)
+   * - DC error after trim, eight inputs, 20 samples
+     - at most 2 LSB
+     - DCERR20
+     - DCERR20CORNER
+     - model (model_linearity)
+   * - Model against transistors, eight codes
+     - at most 1 LSB
+     - 1 LSB
+     - ff_hot (0 at the others)
+     - transistors and model (dc_error)
+   * - SNDR of a 64-sample sine after trim
+     - at least 55 dB
+     - 59.8 dB
+     - tt
+     - transistors (sine_tt)
+   * - DC error at 3 MS/s, 42 MHz clock (stretch)
+     - at most 2 LSB
+     - 0.10 LSB
+     - tt
+     - transistors (dc_3msps)
+   * - Offset before and after trim
+     - reported
+     - 0.09 and 0.09 LSB
+     - ss_hot, ff_hot
+     - model (model_linearity)
+   * - Peak INL before and after trim
+     - reported
+     - 1.04 and 0.62 LSB
+     - ss_hot, tt
+     - model (model_linearity)
+   * - Analog power, 2 MS/s (vdda and references)
+     - at most 150 uW
+     - 34.4 uW
+     - tt
+     - transistors (sine_tt)
+   * - Analog power in reset, clock running
+     - reported
+     - 1.71 uW
+     - tt
+     - transistors (sine_tt)
+   * - Sequencer power, 2 MS/s
+     - reported
+     - 456 uW
+     - tt
+     - routed netlist, activity from a simulation without cell delays (sequencer_flow)
+   * - Boosted drive at the first sample after power-up, error
+     - at most 2 %
+     - 0.23 %
+     - ss_cold
+     - transistors (startup)
+
+Offset is the mean of the code less the ideal code over the inner codes of
+the ramp. With design weights it shows only the sampler's and comparator's
+offsets, because the design weights are taken from the model's measured steps
+at the corner.
+
+6.3  Blocks
+-----------
+
+The characteristics of the blocks are listed in the next table, from the same
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corner
+     - Source (bench)
+   * - DAC settling to 0.25 LSB, C11
+     - at most 17.8 ns
+     - 8.59 ns
+     - ss_cold
+     - extracted DAC (settling)
+   * - DAC settling to 0.25 LSB, C7
+     - at most 17.8 ns
+     - 6.05 ns
+     - ss_cold
+     - extracted DAC (settling)
+   * - Sum of the DAC's steps
+     - at least 1.05 V
+     - 1.130 V
+     - ff_hot
+     - extracted DAC in the core (dc_error)
+   * - Least redundancy, moves above 2 LSB / the others
+     - at least 0 / -0.05 LSB
+     - 0.052 / 0.045 LSB
+     - ss_hot
+     - extracted DAC in the core (dc_error)
+   * - Coupling of an LSB bottom-plate net to a top plate
+     - at most 0.05 fF
+     - 0 fF
+     - every pair
+     - extraction (cdac_coupling)
+   * - Comparator input noise
+     - at most 0.6 mV rms
+     - 0.394 mV rms
+     - ss_hot
+     - schematic, estimate from .noise (comparator_noise)
+   * - Comparator clock to valid, 0.5 mV
+     - at most 5 ns
+     - 3.92 ns
+     - ss_cold
+     - schematic (comparator_sequence)
+   * - Output pair ahead of valid
+     - at least 1200 / 500 ps
+     - 1400 / 695 ps
+     - ss_cold / ff_hot
+     - schematic (comparator_sequence)
+   * - Comparator offset drift from the trim condition, 20 samples
+     - at most 0.6 LSB
+     - 0.20 LSB
+     - ss_hot
+     - schematic (comparator_offset_drift)
+   * - Sampling switch THD, 0.99 MHz, -1 dBFS
+     - at most -66 dBc
+     - -85.0 dBc
+     - ss_hot
+     - schematic, extracted DAC as load (switch_thd)
+   * - Largest voltage across a sampler device
+     - at most 1.98 V
+     - 2.033 V, not met
+     - ff_hot
+     - schematic (sampler_stress)
+   * - MIM unit sigma over mean, 30 samples
+     - reported
+     - 0.250 %
+     - tt
+     - schematic (mim_unit)
+
+The largest voltage across a sampler device is not met at ff_hot nor at slow
+process, 1.98 V and -40 C (2.059 V). The excess comes from the ringing of the
+track edge past the supply, and the settled figure is 1.980 V at both.
+
+6.4  Sequencer
+--------------
+
+The routed sequencer's figures are listed in the next table, from the flow
+bench (sequencer_flow) on sky130_fd_sc_hd with a 5 % derate, each library
+corner judged alone. The slow corner is the worse of ss_n40C_1v60 and
+ss_100C_1v60, the fast corner the worse of ff_n40C_1v95 and ff_100C_1v95.
+
+=======================================  ===============  ==================
+Parameter                                Limit            Figure
+=======================================  ===============  ==================
+Detailed-route and antenna violations    0                0 and 0
+Setup slack, slow and fast               at least 0       0.160 and 0.302 ns
+Hold slack, slow and fast                at least 0       0.640 and 0.249 ns
+valid to dp and dn, slow                 at most 2.5 ns   2.34 ns
+Clock fall to track, slow                reported         2.25 ns
+Cells                                    reported         1441
+=======================================  ===============  ==================
+
+The self-checking bench (sequencer_bench, 1288 conversions around the model)
+found no failure, and the reset test (sequencer_reset, reset at each of the 14
+cycles in both clock phases) found no unknown output.
+
+6.5  Figures
+------------
+
+The model's spectrum at ss_hot is shown in doc/figures/model_spectrum_ss_hot.png,
+its DNL and INL before and after trim in doc/figures/model_linearity_ss_hot.png,
+the settling of C11 at ss_cold in doc/figures/dac_settling_ss_cold.png, and the
+DC error of the eight inputs at each corner in doc/figures/dc_error.png. All
+four are drawn by tools/plots.py from the CI run of commit 298ec52, whose
+figures equal those of the run of 6c07e8e. The drawn DAC is shown in
+doc/figures/hilweigh_cdac_layout.png (tools/layout_png.py, 161.5 um by
+158.2 um, 25,551 um2) and the routed sequencer in
+doc/figures/hilweigh_sequencer_routed.png (tools/sequencer_png.py, from the
+same flow run).
+
+7  Trim
+=======
+
+The weights are fitted once per process at 1.8 V and 27 C, from a ramp of
+17,203 conversions at 16 samples per LSB, and are held over supply and
+temperature. The tester's steps, the capture format, the fit command and its
+refusals are given in the Hilweigh trim procedure. The output code is the
+offset plus the sum of the weights of the decisions that were 1, rounded to
+the nearest code and saturated to 0 ... 1023.
+
+8  Limits of the simulation
+===========================
+
+The figures of section 6 come from ngspice with the kit's device models at the
+corners of section 6.1, from the real-number model, and from the routed
+sequencer in OpenSTA. The following was simulated in part or not at all.
+
+* Only the DAC with its switches is drawn. Its extraction holds capacitance
+  alone, without resistance or inductance. The sampler, the driver row and the
+  comparator are schematics with junction areas and estimated wire loads, and
+  the wires between the blocks are estimates.
+* ngspice has no periodic noise analysis and its devices are silent in a
+  transient. The comparator's noise is an estimate from .noise at the decision
+  instant, the sampled noise is kT/C of the capacitance that a block run finds,
+  and the transistor runs of the converter carry no noise at all.
+* The long records (SNDR at 0.99 MHz, DNL and INL, the DC error over 20
+  mismatch samples) come from the model. Its sampler is a cubic of held DC
+  levels whose quadratic and cubic terms, in the SNDR bench, come from the
+  sampler's distortion at the test frequency. Its comparator has an offset and
+  a noise, but no memory, no kickback and a fixed clock-to-valid delay.
+* Mismatch was drawn with fixed seeds for the MIM unit (30 samples), the
+  comparator's offset drift and the model's block runs (20 samples each). The
+  transistor runs of the converter are nominal.
+* The corners are the four of section 6.1. The crossings of the supply,
+  temperature and process ranges were run once outside the sign-off, for the
+  shortest bench of each block.
+* In the transistor runs the sequencer is its RTL, whose outputs reach the
+  analog core after the routed netlist's slow-corner delays. The routed
+  netlist itself was simulated only without cell delays, for its power.
+* Not simulated: reference and supply ripple, substrate coupling, the package,
+  input signals beyond 0.99 MHz, ageing, and a stopped clock out of reset.

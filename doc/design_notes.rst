@@ -480,6 +480,21 @@ Sampler terminal voltage at slow process, 1.98 V and -40 C
    What remains is the same ringing of the track edge as at ff_hot. The row
    stays unmet on the pending list with 2.060 V.
 
+DC error at ff_hot near the binary tail
+   Both rows hold, but model_agreement sits at its limit. The CI run of
+   commit 298ec52 gave a DC error of 0.898 LSB at ff_hot (0.102 LSB at the
+   other corners). The transistors read 63 and 447 at -0.875 V and -0.125 V,
+   where the model without noise reads 64 and 448 (unrounded 63.44 against
+   64.00 and 447.38 against 448.00), so model_agreement is 1 LSB against its
+   limit of 1 LSB. At -0.875 V the transistors decided decision 2 low where the
+   model decided it high, from a residue near the threshold, and the binary
+   tail below it, with 0.045 LSB of redundancy, can't make up the flip. The
+   model with its noise (model_linearity at ff_hot, the same run) gives the
+   same 0.898 LSB. The CI run of d82b822 had 0.102 LSB at ff_hot, before the
+   valid chain was slowed and before the trim words came from the model
+   rather than the ideal quantizer. Which of the two moved the residue was
+   not isolated.
+
 3  Crossed corners
 ==================
 
@@ -550,19 +565,19 @@ decision registers their setup time (section 1.1), so comparator_sequence was
 run again at the crossings by `make crossed` on commit a5e94c3. The results are
 listed in the next table.
 
-=================  ==============  ==================  ============
+=================  ==============  ===================  ============
 Crossing           data lead (ps)  clock to valid (ns)  1-0-1 errors
-=================  ==============  ==================  ============
-ss, 1.98 V, -40 C  777             3.13                0
-ff, 1.62 V, 85 C   1020            3.00                0
-ff, 1.62 V, -40 C  1055            2.90                0
-sf, 1.62 V, -40 C  1342            3.39                0
-sf, 1.62 V, 85 C   1248            3.36                0
-fs, 1.62 V, -40 C  1120            3.47                0
-fs, 1.62 V, 85 C   1156            3.62                0
-ss, passives low   1423            4.03                0
-ff, passives high  695             2.66                0
-=================  ==============  ==================  ============
+=================  ==============  ===================  ============
+ss, 1.98 V, -40 C  777             3.13                 0
+ff, 1.62 V, 85 C   1020            3.00                 0
+ff, 1.62 V, -40 C  1055            2.90                 0
+sf, 1.62 V, -40 C  1342            3.39                 0
+sf, 1.62 V, 85 C   1248            3.36                 0
+fs, 1.62 V, -40 C  1120            3.47                 0
+fs, 1.62 V, 85 C   1156            3.62                 0
+ss, passives low   1423            4.03                 0
+ff, passives high  695             2.66                 0
+=================  ==============  ===================  ============
 
 The lead at slow process, 1.98 V and -40 C (777 ps) is below the 1.2 ns that
 the constraints take for the slow libraries, because the slowed inverters
@@ -625,9 +640,9 @@ table.
 Figure                      ss_hot        tt
 ==========================  ============  ============
 Quadratic, DC levels (1/V)  -8.31e-6      3.20e-6
-Cubic, DC levels (1/V^2)   -1.21e-4      -2.51e-4
+Cubic, DC levels (1/V^2)    -1.21e-4      -2.51e-4
 Quadratic, sine (1/V)       2.70e-6       1.91e-6
-Cubic, sine (1/V^2)        -2.59e-4      -3.46e-4
+Cubic, sine (1/V^2)         -2.59e-4      -3.46e-4
 THD of the held record      -84.99 dBc    -82.84 dBc
 Comparator noise            0.3935 mV     0.3588 mV
 SNDR                        58.171 dB     58.368 dB
