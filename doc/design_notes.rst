@@ -410,8 +410,8 @@ Block runs repeated at the trim condition
 
 Sampler terminal voltage at ff_hot
    The largest voltage between two terminals of a sampler device, taken over the
-   whole run of sampler_stress at ff_hot, is 2.039 V against the row's 1.98 V.
-   It was 2.28 V in the first cut. A first measure left the track edges out and
+   whole run of sampler_stress at ff_hot, is 2.033 V against the row's 1.98 V
+   after the ninth attempt below. It was 2.28 V in the first cut. A first measure left the track edges out and
    rounded to the millivolt, which met the row, and was replaced by the
    whole-run figure, because the row names every instant.
 
