@@ -200,8 +200,8 @@ block's schematic alone.
      - transistors (dc_error)
    * - DC error after trim, eight inputs, 20 samples
      - at most 2 LSB
-     - DCERR20
-     - DCERR20CORNER
+     - 0.90 LSB
+     - tt, sample 1 (20 samples at each corner)
      - model (model_linearity)
    * - Model against transistors, eight codes
      - at most 1 LSB

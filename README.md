@@ -83,75 +83,104 @@ make flow     # places and routes the sequencer into build/flow, prints its slac
 ## 4 Results
 
 The figures below come from the `signoff run` of both configurations in
-`.ci/run` on a clean clone of commit 49cbe73 (8 cores, empty HOME), which ended
-in SIGNOFF OPEN for signoff/hilweigh.toml and SIGNOFF PASS for
-signoff/hilweigh_cdac.toml. An earlier CI run of commit 3553db8 gave the same
-value for every figure. In every converter bench and in the settling bench
-the DAC is its extraction (build/layout/hilweigh_cdac.gds through Magic), while
-the sampler, the DAC's driver and the comparator are schematics with estimated
-wire loads. The sequencer is its RTL in co-simulation. The model in this cut is
-an ideal quantizer whose DAC steps and sampler transfer come from block runs of
-the core at the same corner.
+`.ci/run` on a clean clone of commit 6c07e8e (8 cores, empty HOME), which ended in
+SIGNOFF OPEN for signoff/hilweigh.toml, with only the two sampler rows of
+section 5 failing, and SIGNOFF PASS for signoff/hilweigh_cdac.toml. The run
+of commit 298ec52 gave the same value for every figure that both runs
+measured. In every converter bench and in the settling bench the DAC is its
+extraction, while the sampler, the DAC's driver and the comparator are
+schematics with estimated wire loads, and the sequencer is its RTL in
+co-simulation with the routed slow-corner delays. The model is the
+real-number model of rtl/hilweigh_model.sv with the sequencer RTL, whose
+parameters come from block runs of the core at the trim condition and at the
+corner.
 
-| Row | Limit | Figure | Worst corner | Run | Source |
+| Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| DC error after trim, eight points | at most 2 LSB | 0.102 LSB | all four corners alike | dc_error, every corner | extracted DAC |
-| Model against transistors, eight codes | at most 1 LSB | 0 LSB | all four corners alike | dc_error, every corner | extracted DAC and model |
-| SNDR of a 64-sample sine after trim | at least 55 dB | 59.1 dB | tt | sine_tt | extracted DAC |
-| Analog power, 2 MS/s | at most 150 uW | 33.1 uW | tt | sine_tt | extracted DAC |
+| SNDR after trim, 0.99 MHz, -1 dBFS | at least 55 dB | 58.17 dB | ss_hot | model_sndr | model |
+| The same at typical (stretch) | at least 57 dB | 58.37 dB | tt | model_sndr | model |
+| DNL after trim within 0.8 LSB, 20 samples | 19 of 20 | 20 of 20 (peak 0.63 LSB) | ss_hot | model_linearity | model |
+| DC error after trim, eight points | at most 2 LSB | 0.898 LSB | ff_hot (0.102 at the others) | dc_error | extracted DAC |
+| Model DC error, 20 samples at every corner | at most 2 LSB | 0.898 LSB | tt, sample 1 (80 runs) | model_linearity | model |
+| Model against transistors, eight codes | at most 1 LSB | 1 LSB | ff_hot (0 at the others) | dc_error | extracted DAC and model |
+| SNDR of a 64-sample sine after trim | at least 55 dB | 59.80 dB | tt | sine_tt | extracted DAC |
+| Analog power, 2 MS/s | at most 150 uW | 34.44 uW | tt | sine_tt | extracted DAC |
 | Analog power in reset, clock running (reported) | none | 1.71 uW | tt | sine_tt | extracted DAC |
-| DAC settling to 0.25 LSB, C11 | at most 17.8 ns | 8.54 ns | ss_cold | settling | extracted DAC |
-| DAC settling to 0.25 LSB, C7 | at most 17.8 ns | 5.69 ns | ss_cold | settling | extracted DAC |
-| Drawn DAC alone, C11 settling | at most 17.8 ns | 8.54 ns | ss_cold | cdac_settling (hilweigh_cdac.toml) | extracted DAC |
+| DC error at 3 MS/s (stretch) | at most 2 LSB | 0.102 LSB | tt | dc_3msps | extracted DAC |
+| Offset before / after trim (reported) | none | 0.088 / 0.091 LSB | ss_hot / ff_hot | model_linearity | model |
+| Peak INL before / after trim (reported) | none | 1.044 / 0.620 LSB | ss_hot / tt | model_linearity | model |
+| Boosted drive at the first sample after power-up | at most 2 % | 0.226 % | ss_cold | startup | extracted DAC |
+| DAC settling to 0.25 LSB, C11 / C7 | at most 17.8 ns | 8.59 / 6.05 ns | ss_cold | settling | extracted DAC |
+| Drawn DAC alone, C11 settling | at most 17.8 ns | 8.60 ns | ss_cold | cdac_settling (hilweigh_cdac.toml) | extracted DAC |
 | LSB bottom-plate coupling to topp and topn | at most 0.05 fF | 0 fF | every pair | cdac_coupling (hilweigh_cdac.toml) | extracted DAC |
-| Comparator noise, .noise estimate | at most 0.6 mV | 0.388 mV | ss_hot | comparator_noise | schematic |
-| Comparator clock to valid, 0.5 mV | at most 5 ns | 2.84 ns | ss_cold | comparator_sequence | schematic |
+| Sum of the measured DAC steps | at least 1.05 V | 1.130 V | ff_hot | dc_error | extracted DAC |
+| Least redundancy, moves above 2 LSB / the others | at least 0 / -0.05 LSB | 0.052 / 0.045 LSB | ss_hot | dc_error | extracted DAC |
+| Comparator noise, .noise estimate with the latch's share | at most 0.6 mV | 0.394 mV | ss_hot | comparator_noise | schematic |
+| Comparator clock to valid, 0.5 mV | at most 5 ns | 3.92 ns | ss_cold | comparator_sequence | schematic |
 | Comparator 1-0-1 decisions stored wrongly | 0 | 0 | ss_cold, ff_hot | comparator_sequence | schematic |
-| Output pair ahead of valid | at least 0 ps | 158 ps | ff_hot (317 ps at ss_cold) | comparator_sequence | schematic |
+| Output pair ahead of valid, slow / fast / fast at -40 C | at least 1200 / 500 / 500 ps | 1400 / 695 / 610 ps | ss_cold / ff_hot / ff_hot at -40 C | comparator_sequence | schematic |
 | Comparator current with its clock low | at most 1000 nA | 342 nA | ff_hot (1.5 nA at tt) | comparator_sequence | schematic |
 | Wrong decisions at 0.5 mV on floating top plates | 0 | 0 | ss_cold, ff_hot | comparator_floating | schematic |
 | Comparator offset drift from the trim condition, 20 samples | at most 0.6 LSB | 0.205 LSB | ss_hot | comparator_offset_drift | schematic |
-| Sampling switch THD | at most -66 dBc | -85.0 dBc | ss_hot | switch_thd | schematic, extracted DAC as load |
-| Boosted drive at the first sample after power-up | at most 2 % | 0.16 % | ss_cold | startup, every corner | extracted DAC |
+| Sampling switch THD | at most -66 dBc | -84.99 dBc | ss_hot | switch_thd | schematic, extracted DAC as load |
 | Largest voltage across a sampler device | at most 1.98 V | 2.033 V, missed | ff_hot | sampler_stress | schematic |
 | The same at slow process, -40 C and 1.98 V | at most 1.98 V | 2.059 V, missed | ss_cold at 1.98 V | sampler_stress | schematic |
-| DC error at 3 MS/s (stretch) | at most 2 LSB | 0.102 LSB | tt | dc_3msps | extracted DAC |
 | MIM unit sigma over mean, 30 samples (reported) | none | 0.250 % | tt | mim_unit | schematic |
+| Sequencer bench failures, 1288 conversions | 0 | 0 | | sequencer_bench | RTL and model |
+| Sequencer unknown outputs after reset, 28 cases | 0 | 0 | | sequencer_reset | RTL and model |
+| Route and antenna violations | 0 | 0 and 0 | | sequencer_flow | routed netlist |
+| Setup slack, slow / fast, 5 % derate | at least 0 ns | 0.160 / 0.302 ns | | sequencer_flow | routed netlist |
+| Hold slack, slow / fast, 5 % derate | at least 0 ns | 0.640 / 0.249 ns | | sequencer_flow | routed netlist |
+| valid to dp and dn, slow | at most 2.5 ns | 2.34 ns | | sequencer_flow | routed netlist |
+| Sequencer power, 2 MS/s (reported) | none | 456 uW | tt library | sequencer_flow | routed netlist, VCD without cell delays |
 
 The drawn DAC (doc/figures/hilweigh_cdac_layout.png) is 161.5 um by 158.2 um,
-25,551 um2, with zero DRC errors in KLayout and Magic and an LVS match of 330
-devices and 63 ports in netgen. Its extraction holds 1,599 fF of wiring. The
-planted faults comparator_outputs_crossed and dummy_on_top_plate were both
-caught. The rows of the real-number model, the sequencer's own benches and
-flow are not built yet and are not measured. The comparator noise is an
-estimate from .noise at the decision instant, because ngspice has no periodic
-noise analysis, and it covers the preamplifier alone.
+25,551 um2, with zero DRC errors in KLayout and Magic and an LVS match in
+netgen. The routed sequencer (doc/figures/hilweigh_sequencer_routed.png) holds
+1441 cells of sky130_fd_sc_hd. The planted faults comparator_outputs_crossed,
+driver_controls_crossed, saturation_bound_off_by_one and dummy_on_top_plate
+were all caught. The comparator noise is an estimate from .noise at the
+decision instant, because ngspice has no periodic noise analysis. The DC error
+at ff_hot comes from one decision near its threshold in the binary tail, which
+the model with noise shows too (design notes, section 2).
 
 The CPU time of each command bench, as it printed it, is listed in the next
-table for both CI runs. The CPU time of the same runs moves by up to 10 %
-with the load of the machine. The converter benches took 203 and 222 CPU
-minutes against their budget of 240. A conversion took 1.5 to 1.6 CPU minutes
-inside a sine segment and 1.9 to 2.4 CPU minutes as a one-conversion DC point,
-which includes reset and the operating point.
+table for the run of 6c07e8e. The CPU time of the same runs moves by up to 10 %
+with the load of the machine.
 
-| Bench | Corner | CPU minutes, 49cbe73 | CPU minutes, 3553db8 |
-|---|---|---|---|
-| sine_tt | tt | 102.1 | 109.6 |
-| dc_error | tt, ss_hot, ss_cold, ff_hot | 17.3, 18.0, 17.3, 17.4 | 18.7, 18.5, 21.9, 19.1 |
-| dc_3msps | tt | 15.6 | 17.3 |
-| startup | tt, ss_hot, ss_cold, ff_hot | 4.0, 3.7, 3.7, 3.6 | 4.4, 4.0, 4.5, 4.1 |
-| comparator_offset_drift | 20 samples at ss_hot, ss_cold and ff_hot | 13.7 | 14.3 |
+| Bench | Corners and samples | CPU minutes |
+|---|---|---|
+| sine_tt | tt | 74.6 |
+| dc_error | tt, ss_hot, ss_cold, ff_hot | 10.7, 10.5, 9.3, 12.6 |
+| dc_3msps | tt | 13.6 |
+| startup | tt, ss_hot, ss_cold, ff_hot | 2.6, 2.9, 2.8, 2.6 |
+| model_sndr | ss_hot, tt | 4.0, 2.7 |
+| model_linearity, without mismatch | tt, ss_hot, ss_cold, ff_hot | 0.8, 1.4, 1.6, 1.4 |
+| model_linearity, 20 samples a corner | tt, ss_hot, ss_cold, ff_hot | 12.6, 23.8, 23.4, 22.3 |
+| comparator_offset_drift, 20 samples a corner | ss_hot, ss_cold, ff_hot | 4.0, 4.0, 4.0 |
+| sequencer_flow | its own library corners | 9.6 |
+| sequencer_bench, sequencer_reset | none | 0.1, 0.0 |
+
+The converter benches (sine_tt, dc_error, dc_3msps and startup) took 142.2 CPU
+minutes against their budget of 240, and the model benches 94.0. A conversion
+took 0.9 to 1.6 CPU minutes as a one-conversion DC point, which includes reset
+and the operating point, and a mismatch sample of model_linearity took 0.5 to
+1.5 CPU minutes.
 
 signoff runs the plain decks itself and the project does not measure their CPU
-time. Their wall times in the run of 49cbe73, from the run folders, were
-2.0 minutes for switch_thd, 3.8 for settling, and 0.1 to 0.7 for the
-comparator decks, sampler_stress and mim_unit. The spec check of
-signoff/hilweigh_cdac.toml (cdac_settling and cdac_coupling) took 2.6 minutes.
-The whole `.ci/run` took 33.1 minutes of wall time and 230 CPU minutes (39.3
-and 252 in the run of 3553db8), above the 30 minutes that CI aims at, because
-the converter benches alone need about 26 minutes of 8 cores.
+time. Their wall times in the same run, from the run folders, were 116 s for
+settling, 80 s for comparator_noise, 52 s for switch_thd, 37 to 40 s for each
+corner of comparator_sequence, 20 s for comparator_floating and at most 14 s
+for sampler_stress and each sample of mim_unit. The spec check of
+signoff/hilweigh_cdac.toml (cdac_settling and cdac_coupling) took 75 s. The
+whole `.ci/run` took 38.6 minutes of wall time, above the 30 minutes that CI
+aims at.
 
 ## 5 Open items
 
 signoff/pending lists every row that is not met and every row, cell and fault
 of the specification that is not built yet, each with its reason. CI prints it.
+It holds the sampler's two terminal-voltage rows, which nine and three
+recorded attempts leave at 2.033 V and 2.059 V (design notes, section 2), and
+the latch's share of the comparator noise, which the model's mismatch samples
+leave out.
