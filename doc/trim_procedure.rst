@@ -145,3 +145,45 @@ saturated to 0 ... 1023.
 With the words loaded, convert a few DC inputs across full scale and compare
 dout with the ideal code. The specification's DC error after trim is at most
 2 LSB at every corner.
+
+4  Worked example
+=================
+
+The example is the fit that the dc_error bench makes at tt in the CI run of
+commit 6c07e8e. The capture is not from silicon but from the real-number
+model at the trim condition (typical process, 1.8 V, 27 C), whose parameters
+come from block runs of the core with the extracted DAC. Its ramp capture
+holds, in the capture format with comments added::
+
+    # conversion 1, -1.05 V
+    000001101011
+    # conversion 8602, -0.07 mV
+    011101110010
+    # conversion 17,203, +1.05 V
+    111110010100
+
+The fit gives the words in the next table.
+
+=========  ==========  ======
+Pin        LSB         Word
+=========  ==========  ======
+weight_0   0.6250      0x000a
+weight_1   1.3125      0x0015
+weight_2   2.5625      0x0029
+weight_3   5.1250      0x0052
+weight_4   10.1250     0x00a2
+weight_5   17.7500     0x011c
+weight_6   24.6250     0x018a
+weight_7   48.7500     0x030c
+weight_8   85.1875     0x0553
+weight_9   157.6875    0x09db
+weight_10  290.0000    0x1220
+weight_11  530.3750    0x2126
+offset     -75.0625    0x3b4f
+=========  ==========  ======
+
+With these words loaded, the transistor run of the same bench converted
++0.1248 V (ideal code 575.90) with the decisions 100101010001. Decisions 11,
+8, 6, 4 and 0 were 1, so the sum is -75.0625 + 530.3750 + 85.1875 + 24.6250 +
+10.1250 + 0.6250 = 575.875, and dout is 576. The eight inputs of the bench
+were all converted within 0.102 LSB of their ideal codes at tt.
