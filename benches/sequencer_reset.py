@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hilweigh import logic, model, ngspice
 
-TESTBENCH = ngspice.ROOT / "benches" / "sequencer_reset_tb.sv"
+TESTBENCH   = ngspice.ROOT / "benches" / "sequencer_reset_tb.sv"
+RESET_CASES = 28                                 # each of 14 cycles, in both clock phases
 
 
 def main():
@@ -37,6 +38,9 @@ def main():
     text = logic.run(vvp, folder, ["+model_parameters=model_parameters.txt", "+trim_words=trim_words.txt",
                                    "+record=conversions.txt"])
     counts = logic.figures(text, ["unknown_outputs", "reset_cases", "edges_checked"])
+    if counts["reset_cases"] != RESET_CASES or counts["edges_checked"] == 0:
+        raise ngspice.SimulationError(f"{counts['reset_cases']} reset cases and {counts['edges_checked']} edges checked, "
+                                      f"{RESET_CASES} cases expected")
 
     # Conversions after each release
     rows = logic.read_conversions(folder / "conversions.txt")
