@@ -134,6 +134,10 @@ corner.
 | valid to dp and dn, slow | at most 2.5 ns | 2.34 ns | | sequencer_flow | routed netlist |
 | Sequencer power, 2 MS/s (reported) | none | 456 uW | tt library | sequencer_flow | routed netlist, VCD without cell delays |
 
+The row sequencer_reset_conversions (wrong conversions after each reset case,
+at most 0) was added after that run, and `signoff sim` of sequencer_reset on
+commit 081ebaf gave 0 for it and 0 unknown outputs.
+
 The drawn DAC (doc/figures/hilweigh_cdac_layout.png) is 161.5 um by 158.2 um,
 25,551 um2, with zero DRC errors in KLayout and Magic and an LVS match in
 netgen. The routed sequencer (doc/figures/hilweigh_sequencer_routed.png) holds
