@@ -2,10 +2,14 @@
 # test_distortion.py -- static coefficients of known held records
 # =============================================================================
 
+import ast
+import operator
+import re
+
 import numpy as np
 import pytest
 
-from hilweigh import distortion, ngspice, noise
+from hilweigh import converter, distortion, ngspice, noise, spectrum
 
 PEAK  = 0.89096                                  # V differential, the deck's input
 PHASE = 0.7                                      # rad, any phase of the sampling instants
@@ -74,6 +78,83 @@ def test_deck_amplitude_is_the_differential_peak():
 def test_deck_without_one_amplitude_fails(text):
     with pytest.raises(ValueError, match="amplitude"):
         distortion.deck_amplitude(text)
+
+
+SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpf])?[a-z]*", re.I)
+SCALE        = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+                "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+OPERATORS    = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+                ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def spice_value(text, params):
+    """A deck's number or braced arithmetic expression of its parameters, in SI units."""
+    expression = text[1:-1] if text.startswith("{") and text.endswith("}") else text
+
+    def number(match):
+        mantissa, exponent, suffix = match.groups()
+        value = float(mantissa + (exponent or "")) * SCALE.get((suffix or "").lower(), 1)
+        return repr(value)
+
+    def evaluate(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.Name):
+            return params[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.operand))
+        raise ValueError(f"{text!r} is not arithmetic on numbers and parameters")
+
+    return evaluate(ast.parse(SPICE_NUMBER.sub(number, expression), mode="eval").body)
+
+
+def deck_params(text):
+    """The deck's .param values, in the order that they are set."""
+    params = {}
+    for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text):
+        params[name.lower()] = spice_value(value, params)
+    return params
+
+
+def deck_sampling_instants(text, count):
+    """Instants (s) at which the held samples that the deck writes are taken: the middles of track's falls."""
+    params = deck_params(text)
+    found = re.findall(r"(?im)^Vtrack\s+\S+\s+\S+\s+pulse\((.*)\)\s*$", text)
+    assert len(found) == 1, "the deck sets its track pulse once"
+    words = re.findall(r"\{[^}]*\}|\S+", found[0])
+    delay, rise, fall, width, period = (spice_value(word, params) for word in words[2:7])
+    # The deck writes conversion k + 1 as sample k; the first fall is conversion 0.
+    first_fall = delay + rise + width + fall / 2
+    return first_fall + (np.arange(count) + 1) * period
+
+
+def test_deck_track_repeats_every_conversion():
+    instants = deck_sampling_instants(distortion.DECK.read_text(), 2)
+    assert instants[1] - instants[0] == pytest.approx(converter.Timing().conversion, rel=1e-12, abs=0)
+
+
+def test_ideal_sine_at_the_deck_instants_is_coherent():
+    # An ideal sine at the deck's input frequency, taken at the instants of the
+    # deck's own track pulse, read as switch_thd reads the held samples.
+    text = distortion.DECK.read_text()
+    fin = deck_params(text)["fin"]
+    instants = deck_sampling_instants(text, distortion.SAMPLES)
+    ideal = PEAK * np.sin(2 * np.pi * fin * instants)
+    assert spectrum.thd_dbc(ideal, distortion.CYCLES, distortion.HARMONICS) < -120
+
+
+@pytest.mark.parametrize("text, value", [
+    ("35.7143n", 35.7143e-9),
+    ("{1/28meg}", 1 / 28e6),
+    ("{12*period-100p}", 12 * 1e-6 - 100e-12),
+    ("{-2*period}", -2e-6),
+    ("0.99MEG", 0.99e6),
+    ("1e-3", 1e-3),
+])
+def test_spice_values_read(text, value):
+    assert spice_value(text, {"period": 1e-6}) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_held_file_read(tmp_path):
