@@ -32,8 +32,9 @@ Rinn      inn_src     vinn       50
 * Track and reset, 2 T high in every 14 T
 * -----------------------------------------------------------------------------
 
-* Track falls at 500 ns and every 500 ns after it, plus the buffer delay.
-.param period = 35.7143n
+* One period of the 28 MHz master clock. Track falls at 14 periods, 500 ns,
+* and every 500 ns after it, plus the buffer delay.
+.param period = {1/28meg}
 Vtrack    track_src   0          pulse(0 {vddd} {12*period-100p} 200p 200p {2*period-200p} {14*period})
 Vlow      low_src     0          0
 Rtrack    track_src   track_in   50
