@@ -175,7 +175,9 @@ ff_hot      fast       1.98 V  85 C         low
 
 The characteristics of the converter are listed in the next table. Each
 figure is the worst over the corners named, from the `signoff run` of
-signoff/hilweigh.toml in the CI run of commit ada36f8. The source
+signoff/hilweigh.toml in the CI run of commit ada36f8, except the two SNDR
+rows at 0.99 MHz, which come from `signoff sim` of model_sndr at tt and at
+ss_hot on commit 92ba6e9. The source
 names what was simulated: the model is the real-number model with parameters
 from block runs, transistors means the whole converter in ngspice with the
 extracted DAC, schematic leaves and the sequencer RTL, and schematic means a
@@ -192,7 +194,7 @@ block's schematic alone.
      - Source (bench)
    * - SNDR after trim, 0.99 MHz, -1 dBFS
      - at least 55 dB
-     - 58.5 dB
+     - 58.6 dB
      - ss_hot
      - model (model_sndr), 4096 samples
    * - SNDR after trim, 0.99 MHz, -1 dBFS (stretch)
@@ -205,12 +207,13 @@ block's schematic alone.
      - 20 of 20, peak 0.66 LSB
      - ss_hot
      - model (model_linearity), 64 samples a code
-   * - DC error after trim, eight inputs
+   * - DC error after trim, eight inputs at -0.8752 V + k 0.25 V
+       (k = 0 ... 7), each 0.10 LSB from a code
      - at most 2 LSB
      - 0.10 LSB
      - every corner
      - transistors (dc_error)
-   * - DC error after trim, eight inputs, 20 samples
+   * - DC error after trim, the same eight inputs, 20 samples
      - at most 2 LSB
      - 0.90 LSB
      - tt, sample 4 (20 samples at each corner)
@@ -225,7 +228,8 @@ block's schematic alone.
      - 60.3 dB
      - tt
      - transistors (sine_tt)
-   * - DC error at 3 MS/s, 42 MHz clock (stretch)
+   * - DC error at 3 MS/s, 42 MHz clock, the same eight inputs, each 0.10 LSB
+       from a code (stretch)
      - at most 2 LSB
      - 0.10 LSB
      - tt
@@ -276,7 +280,8 @@ pin format. After trim means the words fitted to the tester ramp at 1.8 V and
 -----------
 
 The characteristics of the blocks are listed in the next table, from the same
-run.
+run, except the sampling switch THD, which comes from `signoff sim` of
+switch_thd at ss_hot on commit 92ba6e9.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +344,7 @@ run.
      - schematic (comparator_offset_drift)
    * - Sampling switch THD, 0.99 MHz, -1 dBFS
      - at most -66 dBc
-     - -84.8 dBc
+     - -92.3 dBc
      - ss_hot
      - schematic, extracted DAC as load (switch_thd)
    * - Largest voltage across a sampler device
@@ -436,7 +441,9 @@ The model's spectrum at ss_hot is shown in doc/figures/model_spectrum_ss_hot.png
 its DNL and INL before and after trim in doc/figures/model_linearity_ss_hot.png,
 the settling of C11 at ss_cold in doc/figures/dac_settling_ss_cold.png, and the
 DC error of the eight inputs at each corner in doc/figures/dc_error.png. All
-four are drawn by tools/plots.py from the CI run of commit ada36f8. The drawn
+four are drawn by tools/plots.py, the spectrum from `signoff sim` of model_sndr
+at ss_hot on commit 92ba6e9 and the other three from the CI run of commit
+ada36f8. The drawn
 DAC is shown in doc/figures/hilweigh_cdac_layout.png (tools/layout_png.py,
 161.5 um by 193.7 um, 31,272 um2) and the routed sequencer in
 doc/figures/hilweigh_sequencer_routed.png (tools/sequencer_png.py, from a run

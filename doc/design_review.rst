@@ -232,6 +232,13 @@ out of reach (signoff/pending).
      - hilweigh_cdac has its layout key in signoff/hilweigh.toml, so settling at
        ss_cold, dc_error at every corner and every converter bench simulate the
        extracted DAC.
+   * - C2
+     - switch_thd's rounded track period left its 200-sample record
+       incoherent, so the THD read the tone's leakage.
+     - low
+     - The track period is the expression 1/28meg.
+     - tests/test_distortion.py: an ideal sine at the deck's sampling instants
+       reads below -120 dBc.
 
 A stopped clock drains the boost capacitors of a tracking switch. No circuit fix
 is planned, and the datasheet requires the clock to run while the macro is out

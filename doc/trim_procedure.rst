@@ -185,5 +185,6 @@ offset     -75.0625    0x3b4f
 With these words loaded, the transistor run of the same bench converted
 +0.1248 V (ideal code 575.90) with the decisions 100101010001. Decisions 11,
 8, 6, 4 and 0 were 1, so the sum is -75.0625 + 530.3750 + 85.1875 + 24.6250 +
-10.1250 + 0.6250 = 575.875, and dout is 576. The eight inputs of the bench
-were all converted within 0.102 LSB of their ideal codes at tt.
+10.1250 + 0.6250 = 575.875, and dout is 576. The eight inputs of the bench,
+-0.8752 V + k 0.25 V for k = 0 ... 7, each lie 0.10 LSB from a code, and all
+eight were converted within 0.102 LSB of their ideal codes at tt.

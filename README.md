@@ -95,20 +95,22 @@ comparator are schematics with estimated wire loads, and the sequencer is its
 RTL in co-simulation with the routed slow-corner delays. The model is the
 real-number model of rtl/hilweigh_model.sv with the sequencer RTL, whose
 parameters come from block runs of the core at the trim condition and at the
-corner.
+corner. The two SNDR rows at 0.99 MHz and the sampling switch THD come instead
+from `signoff sim` of model_sndr at tt and at ss_hot and of switch_thd at
+ss_hot on commit 92ba6e9.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 |---|---|---|---|---|---|
-| SNDR after trim, 0.99 MHz, -1 dBFS | at least 55 dB | 58.54 dB | ss_hot | model_sndr | model |
-| The same at typical (stretch) | at least 57 dB | 58.71 dB | tt | model_sndr | model |
+| SNDR after trim, 0.99 MHz, -1 dBFS | at least 55 dB | 58.57 dB | ss_hot | model_sndr | model |
+| The same at typical (stretch) | at least 57 dB | 58.72 dB | tt | model_sndr | model |
 | DNL after trim within 0.8 LSB, 20 samples | 19 of 20 | 20 of 20 (peak 0.66 LSB) | ss_hot | model_linearity | model |
-| DC error after trim, eight points | at most 2 LSB | 0.102 LSB | every corner | dc_error | extracted DAC |
-| Model DC error, 20 samples at every corner | at most 2 LSB | 0.898 LSB | tt, sample 4 (80 runs) | model_linearity | model |
+| DC error after trim, eight inputs at -0.8752 V + k 0.25 V (k = 0 ... 7), each 0.10 LSB from a code | at most 2 LSB | 0.102 LSB | every corner | dc_error | extracted DAC |
+| Model DC error, the same eight inputs, 20 samples at every corner | at most 2 LSB | 0.898 LSB | tt, sample 4 (80 runs) | model_linearity | model |
 | Model against transistors, eight codes | at most 1 LSB | 0 LSB | every corner | dc_error | extracted DAC and model |
 | SNDR of a 64-sample sine after trim | at least 55 dB | 60.26 dB | tt | sine_tt | extracted DAC |
 | Analog power, 2 MS/s | at most 150 uW | 34.67 uW | tt | sine_tt | extracted DAC |
 | Analog power in reset, clock running (reported) | none | 1.71 uW | tt | sine_tt | extracted DAC |
-| DC error at 3 MS/s (stretch) | at most 2 LSB | 0.102 LSB | tt | dc_3msps | extracted DAC |
+| DC error at 3 MS/s, the same eight inputs, each 0.10 LSB from a code (stretch) | at most 2 LSB | 0.102 LSB | tt | dc_3msps | extracted DAC |
 | Offset before / after trim (reported) | none | -0.017 / 0.130 LSB | ss_cold / ss_hot | model_linearity | model |
 | Peak INL before / after trim (reported) | none | 1.266 / 0.723 LSB | ff_hot / ff_hot | model_linearity | model |
 | Sampling capacitance of each input (reported) | none | 1.048 pF | tt | sine_tt | extracted DAC |
@@ -128,7 +130,7 @@ corner.
 | Comparator current with its clock low | at most 1000 nA | 342 nA | ff_hot (1.5 nA at tt) | comparator_sequence | schematic |
 | Wrong decisions at 0.5 mV on floating top plates | 0 | 0 | ss_cold, ff_hot | comparator_floating | schematic |
 | Comparator offset drift from the trim condition, 20 samples | at most 0.6 LSB | 0.205 LSB | ss_hot | comparator_offset_drift | schematic |
-| Sampling switch THD | at most -66 dBc | -84.75 dBc | ss_hot | switch_thd | schematic, extracted DAC as load |
+| Sampling switch THD | at most -66 dBc | -92.27 dBc | ss_hot | switch_thd | schematic, extracted DAC as load |
 | Largest voltage across a sampler device | at most 1.98 V | 2.0175 V, out of reach | ff_hot | sampler_stress | schematic |
 | The same at slow process, -40 C and 1.98 V | at most 1.98 V | 2.0337 V, out of reach | ss_cold at 1.98 V | sampler_stress | schematic |
 | MIM unit sigma over mean, 30 samples (reported) | none | 0.250 % | tt | mim_unit | schematic |
