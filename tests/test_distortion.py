@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from hilweigh import converter, distortion, ngspice, noise, spectrum
+from hilweigh import converter, coupling, distortion, ngspice, noise, spectrum
 
 PEAK  = 0.89096                                  # V differential, the deck's input
 PHASE = 0.7                                      # rad, any phase of the sampling instants
@@ -80,9 +80,7 @@ def test_deck_without_one_amplitude_fails(text):
         distortion.deck_amplitude(text)
 
 
-SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpf])?[a-z]*", re.I)
-SCALE        = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-                "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"(?<![\w.])(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?[a-z]*", re.I)
 OPERATORS    = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
                 ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
 
@@ -92,9 +90,7 @@ def spice_value(text, params):
     expression = text[1:-1] if text.startswith("{") and text.endswith("}") else text
 
     def number(match):
-        mantissa, exponent, suffix = match.groups()
-        value = float(mantissa + (exponent or "")) * SCALE.get((suffix or "").lower(), 1)
-        return repr(value)
+        return repr(coupling.spice_value(match.group(0)))
 
     def evaluate(node):
         if isinstance(node, ast.Constant) and isinstance(node.value, float):
