@@ -180,6 +180,14 @@ budget of 200 CPU minutes and 30 wall minutes, which it misses (section 5).
 The command benches above took 381 CPU minutes of it. signoff runs the plain decks itself, and their CPU time is
 part of the total but not listed by bench.
 
+The `.ci/run` of commit 8991d87 on a clean clone (8 cores, empty HOME) printed
+187.3 CPU minutes and 25.7 wall minutes, within the budget. Its benches are
+those of ada36f8 but for startup and the switch_thd deck, and each command bench
+that is the same took 2.0 to 2.6 times less CPU there (sine_tt 40.2,
+dc_error 6.7 to 8.0 a corner, model_linearity's samples 8.3 to 19.5 a corner,
+sequencer_flow 11.5), so the two runs differ by the machine. The budget stays
+open until it holds on the slower machine.
+
 ## 5 Open items
 
 signoff/pending lists every row that is not met and every row, cell and fault
