@@ -388,6 +388,15 @@ Well tied to the input
    A well tied to vin forward-biased the well to bottom-plate junction at the
    start of track. The well follows the bottom plate instead.
 
+Switch THD record not coherent
+   switch_thd's period of 35.7143 ns repeated track every 500.0002 ns, so the
+   input ran 99.00004 cycles in the record and the unwindowed FFT read its own
+   leakage (-84.75 dBc at ss_hot). The period is now 1/28meg: -92.27 dBc at
+   ss_hot (switch_thd, signoff sim on 92ba6e9). The THD figures of attempts 9
+   and 15 in section 2 were read from the old record. A first cut of the
+   period test passed on the old deck, because pytest.approx adds an absolute
+   tolerance of 1e-12 to a 36 ns value; the tests set abs=0.
+
 1.4  Converter runs
 -------------------
 

@@ -183,10 +183,11 @@ part of the total but not listed by bench.
 The `.ci/run` of commit 8991d87 on a clean clone (8 cores, empty HOME) printed
 187.3 CPU minutes and 25.7 wall minutes, within the budget. Its benches are
 those of ada36f8 but for startup and the switch_thd deck, and each command bench
-that is the same took 2.0 to 2.6 times less CPU there (sine_tt 40.2,
-dc_error 6.7 to 8.0 a corner, model_linearity's samples 8.3 to 19.5 a corner,
-sequencer_flow 11.5), so the two runs differ by the machine. The budget stays
-open until it holds on the slower machine.
+of more than 2 CPU minutes that is the same took 1.5 to 2.6 times less CPU there
+(sine_tt 40.2, dc_error 6.7 to 8.0 a corner, model_linearity's samples 8.3 to
+19.5 a corner, comparator_offset_drift 3.7 to 4.0 a corner, sequencer_flow
+11.5). The code of those benches did not change, so the difference is not a cut
+of the project's. The budget stays open until it holds on the slower machine.
 
 ## 5 Open items
 
